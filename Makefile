@@ -1,0 +1,29 @@
+# Piewake make targets
+SIGNOFF ?= signoff
+CONFIG := signoff/piewake.toml
+CORNER ?= tt_1v20_27
+JOBS ?= $(shell nproc)
+
+.PHONY: build test tt corners mc wake characterise layout model datasheet seq-bench rtl-build own-tests
+
+build: rtl-build
+
+include rtl/rtl.mk
+
+tt: build
+	$(SIGNOFF) sim $(CONFIG) idle function gain thd noise loop slew adaptive startup --corner tt_1v20_27 --samples 0 --out build/tt
+
+wake: build
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --out build/wake_$(CORNER)
+
+characterise:
+	python3 doc/characterise.py
+
+corners mc layout model datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+own-tests:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+test: build own-tests
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)

@@ -1,0 +1,13 @@
+* Channel controls through kit buffers on the digital supply
+* Static levels for the benches that start from an operating point.
+.subckt static_controls vdd_dig vss en settle settle_n params: settling=0
+vrun run_level vss {vdd}
+vsettle settle_level vss {settling*vdd}
+vopen open_level vss {(1-settling)*vdd}
+rrun run_level run_in 1k
+rsettle settle_level settle_in 1k
+ropen open_level open_in 1k
+xrun en run_in vdd_dig vss sg13g2_buf_1
+xsettle settle settle_in vdd_dig vss sg13g2_buf_1
+xopen settle_n open_in vdd_dig vss sg13g2_buf_1
+.ends

@@ -1,0 +1,45 @@
+* Piewake output drift after wake, silent, out to 0.5 s
+* The channel is woken by control edges in place of the sequencer, so the run can take long
+* steps once the clock would be idle. The figure is the largest distance of out from its
+* level at 1 ms after enable, from 200 us after enable to the end.
+.include ../spice/piewake_channel.spice
+.include mic.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vdigital vdd_dig 0 {vdd}
+vpressure pressure 0 0
+
+* enable at 5 us, fast settle to 105 us, 5 ns edges through kit buffers
+vrun run_level 0 pwl(0 0 5u 0 5.005u {vdd})
+vsettle settle_level 0 pwl(0 0 5u 0 5.005u {vdd} 105u {vdd} 105.005u 0)
+vopen open_level 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 105u 0 105.005u {vdd})
+rrun run_level run_in 1k
+rsettle settle_level settle_in 1k
+ropen open_level open_in 1k
+xrun en run_in vdd_dig 0 sg13g2_buf_1
+xsettle settle settle_in vdd_dig 0 sg13g2_buf_1
+xopen settle_n open_in vdd_dig 0 sg13g2_buf_1
+
+xmic pressure voc in 0 mic_mems
+xchannel vdd 0 in out ref en settle settle_n piewake_channel
+xload out 0 cap_cmim w=81.6u l=81.6u
+
+.control
+save v(out) v(ref) v(in)
+tran 1u 0.5 0 20u
+meas tran level find v(out) at=1.005m
+meas tran highest max v(out) from=205u to=0.5
+meas tran lowest min v(out) from=205u to=0.5
+meas tran out_end find v(out) at=0.5
+meas tran ref_end find v(ref) at=0.5
+meas tran in_end find v(in) at=0.5
+let above = highest - level
+let below = level - lowest
+let drift_mv = 1000 * below
+if above > below
+  let drift_mv = 1000 * above
+end
+print drift_mv
+.endc
+.end

@@ -1,0 +1,126 @@
+"""Figures of the channel's transient and noise benches, from the tables that the decks write."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+def read_table(path, columns):
+    """The columns of a wrdata file (time or frequency first). A missing, short or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path} is garbled: {error}") from None
+    if table.shape[0] < 10 or table.shape[1] != 2 * columns or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds {table.shape[0]} rows of {table.shape[1]} numbers, not {columns} finite pairs")
+    scale = table[:, 0]
+    if np.any(np.diff(scale) < 0):
+        raise ValueError(f"{path}: its first column runs backwards")
+    return scale, [table[:, 2 * k + 1] for k in range(columns)]
+
+
+def on_grid(times, values, start, stop, points):
+    """Values resampled evenly on [start, stop), which must lie inside the run."""
+    if start < times[0] or stop > times[-1] + 1e-12 or stop <= start:
+        raise ValueError(f"the window {start:g} to {stop:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
+    grid = start + (stop - start) * np.arange(points) / points
+    return np.interp(grid, times, values)
+
+
+def harmonic(times, values, frequency, start, cycles, order=1, points_per_cycle=400):
+    """Peak amplitude of one harmonic over whole cycles from start."""
+    points = cycles * points_per_cycle
+    samples = on_grid(times, values, start, start + cycles / frequency, points)
+    phase = 2 * math.pi * order * cycles * np.arange(points) / points
+    return 2 * abs(np.mean(samples * np.exp(-1j * phase)))
+
+
+def thd_pct(times, values, frequency, start, cycles, harmonics=9):
+    fundamental = harmonic(times, values, frequency, start, cycles)
+    if fundamental <= 0:
+        raise ValueError("the fundamental is zero")
+    rest = [harmonic(times, values, frequency, start, cycles, order) for order in range(2, harmonics + 1)]
+    return 100 * math.sqrt(sum(a * a for a in rest)) / fundamental
+
+
+def gain_db(times, output, source, frequency, start, cycles):
+    return 20 * math.log10(harmonic(times, output, frequency, start, cycles) / harmonic(times, source, frequency, start, cycles))
+
+
+def settle_mv(times, values, start, final):
+    """Largest distance from the level at final, over [start, final], in mV."""
+    level = np.interp(final, times, values)
+    inside = (times >= start) & (times <= final)
+    window = np.concatenate([values[inside], on_grid(times, values, start, final, 2)])
+    return 1000 * float(np.max(np.abs(window - level))), float(level)
+
+
+def tone_error_pct(times, values, frequency, start, final):
+    """Worst distance of each whole cycle's peak-to-peak, from start, against the last cycle's, in percent."""
+    period = 1 / frequency
+    count = int(math.floor((final - start) / period + 1e-9))
+    if count < 2:
+        raise ValueError("fewer than two whole cycles lie in the window")
+    spans = []
+    for k in range(count):
+        cycle = on_grid(times, values, start + k * period, start + (k + 1) * period, 400)
+        inside = (times >= start + k * period) & (times < start + (k + 1) * period)
+        cycle = np.concatenate([cycle, values[inside]])
+        spans.append(float(np.max(cycle) - np.min(cycle)))
+    steady = spans[-1]
+    if steady <= 0:
+        raise ValueError("the output carries no tone")
+    return 100 * max(abs(span / steady - 1) for span in spans)
+
+
+def noise_uvrms(frequency, output_density, gain, low, high):
+    """Output noise density over the gain to the source, integrated from low to high, in uVrms."""
+    if frequency[0] > low * 1.0001 or frequency[-1] < high * 0.9999:
+        raise ValueError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    if np.any(gain <= 0):
+        raise ValueError("the gain is zero somewhere in the sweep")
+    inside = (frequency >= low * 0.9999) & (frequency <= high * 1.0001)
+    density = (output_density[inside] / gain[inside]) ** 2
+    grid = frequency[inside]
+    return 1e6 * math.sqrt(float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(grid))))
+
+
+def main(argv):
+    """post script: python3 benches/figures.py KIND, in the run's folder or with SIGNOFF_DIR set."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    kind = argv[1] if len(argv) == 2 else ""
+    if kind == "wake":
+        enable = float((folder / "enable_time.txt").read_text().split()[-1])
+        times, (silent, reference) = read_table(folder / "silent.txt", 2)
+        settle, level = settle_mv(times, silent, enable + 200e-6, enable + 1e-3)
+        ref = float(np.interp(enable + 1e-3, times, reference))
+        print(f"level_1ms_v = {level:.6g}")
+        if abs(level - ref) > 0.1:
+            sys.exit(f"void: the 1 ms level {level:.3f} V lies more than 0.1 V from ref {ref:.3f} V")
+        print(f"settle_mv = {settle:.6g}")
+        times, (tone,) = read_table(folder / "tone.txt", 1)
+        print(f"tone_error_pct = {tone_error_pct(times, tone, 10e3, enable + 200e-6, enable + 1e-3):.6g}")
+    elif kind in ("function", "thd"):
+        start, cycles = (float(word) for word in (folder / "window.txt").read_text().split())
+        times, (output, source) = read_table(folder / f"{kind}.txt", 2)
+        print(f"gain_db = {gain_db(times, output, source, 1e3, start, cycles):.6g}")
+        if kind == "thd":
+            print(f"thd_pct = {thd_pct(times, output, 1e3, start, cycles):.6g}")
+    elif kind == "noise":
+        frequency, (density, gain) = read_table(folder / "noise.txt", 2)
+        print(f"vn_in_uvrms = {noise_uvrms(frequency, density, gain, 20, 20e3):.6g}")
+    else:
+        sys.exit("usage: figures.py wake|function|thd|noise")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (ValueError, OSError) as error:
+        sys.exit(f"figures: {error}")

@@ -1,0 +1,26 @@
+* Piewake woken by its sequencer amplifies a 1 kHz speech-level tone
+.include ../spice/piewake_channel.spice
+.include ../spice/wake_sequencer.spice
+.include mic.spice
+.include clocking.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vdigital vdd_dig 0 {vdd}
+xhub vdd_dig 0 clk rst_n enable hub_signals enable_time=10.3u
+
+* 0.24 Pa gives 3 mV peak open circuit
+vpressure pressure 0 dc 0 sin(0 0.24 1k 10.3u)
+xmic pressure voc in 0 mic_mems
+xsequencer vdd_dig 0 clk rst_n enable bias_en settle settle_n ready wake_sequencer_cosim settle_count=100
+xchannel vdd 0 in out ref bias_en settle settle_n piewake_channel
+xload out 0 cap_cmim w=81.6u l=81.6u
+
+.control
+save v(out) v(voc) v(ready)
+tran 0.5u 2.42m 0 0.5u
+meas tran ready_time when v(ready)=0.6 rise=1
+echo "0.4e-3 2" > window.txt
+wrdata function.txt v(out) v(voc)
+.endc
+.end

@@ -1,0 +1,21 @@
+* Piewake output offset from the divider level, one mismatch sample
+.include ../spice/piewake_channel.spice
+.include mic.spice
+.include controls.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vdigital vdd_dig 0 {vdd}
+vpressure pressure 0 0
+
+xmic pressure voc in 0 mic_mems
+xcontrols vdd_dig 0 en settle settle_n static_controls settling=0
+xchannel vdd 0 in out ref en settle settle_n piewake_channel
+xload out 0 cap_cmim w=81.6u l=81.6u
+
+.control
+op
+let vos_mv = 1000 * (v(out) - v(ref))
+print v(in) v(xchannel.bufout) v(xchannel.sum) v(out) v(ref) vos_mv
+.endc
+.end

@@ -1,0 +1,36 @@
+* Piewake wake from enable through the sequencer, silent and with a 10 kHz tone
+* One sequencer wakes two channels side by side: one silent, one with a 10 mV tone applied
+* from enable. Icarus runs once in a process, so the two cases share the sequencer.
+.include ../spice/piewake_channel.spice
+.include ../spice/wake_sequencer.spice
+.include mic.spice
+.include clocking.spice
+.param enable_time=10.3u
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vdigital vdd_dig 0 {vdd}
+xhub vdd_dig 0 clk rst_n enable hub_signals enable_time={enable_time}
+xsequencer vdd_dig 0 clk rst_n enable bias_en settle settle_n ready wake_sequencer_cosim settle_count=100
+
+* silent channel
+vquiet quiet 0 0
+xmic_silent quiet voc_silent in_silent 0 mic_mems
+xsilent vdd 0 in_silent out_silent ref_silent bias_en settle settle_n piewake_channel
+xload_silent out_silent 0 cap_cmim w=81.6u l=81.6u
+
+* 0.744 Pa at 10 kHz gives 10 mV peak open circuit
+vtone tone 0 dc 0 sin(0 0.744 10k {enable_time})
+xmic_tone tone voc_tone in_tone 0 mic_mems
+xtone vdd 0 in_tone out_tone ref_tone bias_en settle settle_n piewake_channel
+xload_tone out_tone 0 cap_cmim w=81.6u l=81.6u
+
+.control
+save v(out_silent) v(ref_silent) v(out_tone) v(voc_tone)
+tran 0.25u 1.02m 0 0.25u
+meas tran tone_peak max v(voc_tone) from=0.5m to=1m
+echo "10.3e-6" > enable_time.txt
+wrdata silent.txt v(out_silent) v(ref_silent)
+wrdata tone.txt v(out_tone)
+.endc
+.end

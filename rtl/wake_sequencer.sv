@@ -1,0 +1,80 @@
+// The wake sequencer takes the Piewake channel from power-down to audio.
+// It passes enable through two flip-flops, then raises bias_en and settle on the same
+// edge and holds settle for settle_count cycles, clamped to 64 to 176.
+// settle then falls and ready rises, and a low enable or a reset returns every output
+// to idle (settle_n high).
+
+`timescale 1us/1ns
+
+module wake_sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic [7:0] settle_count,
+    output logic       bias_en,
+    output logic       settle,
+    output logic       settle_n,
+    output logic       ready
+);
+
+    localparam logic [7:0] COUNT_MIN = 8'd64;
+    localparam logic [7:0] COUNT_MAX = 8'd176;
+
+    logic       enable_meta;
+    logic       enable_sync;
+    logic [7:0] settle_length;
+    logic [7:0] cycle;
+
+    // enable synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable_meta <= 1'b0;
+            enable_sync <= 1'b0;
+        end else begin
+            enable_meta <= enable;
+            enable_sync <= enable_meta;
+        end
+    end
+
+    // count clamp
+    always_comb begin
+        if (settle_count < COUNT_MIN)
+            settle_length = COUNT_MIN;
+        else if (settle_count > COUNT_MAX)
+            settle_length = COUNT_MAX;
+        else
+            settle_length = settle_count;
+    end
+
+    // Phase registers. The outputs are the state, and settle_n has its own flip-flop
+    // so that both switch phases change on the same edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_en  <= 1'b0;
+            settle   <= 1'b0;
+            settle_n <= 1'b1;
+            ready    <= 1'b0;
+            cycle    <= 8'd0;
+        end else if (!enable_sync) begin
+            bias_en  <= 1'b0;
+            settle   <= 1'b0;
+            settle_n <= 1'b1;
+            ready    <= 1'b0;
+            cycle    <= 8'd0;
+        end else if (!bias_en) begin
+            bias_en  <= 1'b1;
+            settle   <= 1'b1;
+            settle_n <= 1'b0;
+            cycle    <= 8'd1;
+        end else if (settle) begin
+            if (cycle == settle_length) begin
+                settle   <= 1'b0;
+                settle_n <= 1'b1;
+                ready    <= 1'b1;
+            end else begin
+                cycle <= cycle + 8'd1;
+            end
+        end
+    end
+
+endmodule

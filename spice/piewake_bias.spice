@@ -1,0 +1,48 @@
+* piewake_bias: beta multiplier with start-up and power-down
+.subckt piewake_bias vdd vss en pbias nbias rbias
+
+* enable inverter
+XMenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* core, one diode a branch
+* XM1 is the contract sink itself, so a 10u/1u copy on nbias carries about 1 uA at Vds 0.6 V (0.7 uA in XM1 at its own Vds)
+XM1 nbias nbias vss vss sg13_lv_nmos w=10u l=1u
+XM2 pcore nbias source vss sg13_lv_nmos w=10u l=1u m=8
+* sets the core current
+XR1 source vss vss rppd w=0.5u l=215u b=0
+XM3 nbias pcore vdd vdd sg13_lv_pmos w=4u l=2u
+XM4 pcore pcore vdd vdd sg13_lv_pmos w=4u l=2u
+
+* buffer current-source bias
+* XM6 and its resistor are the buffer's source scaled by 1/3 in width, so the copy is 3x (about 4.6 uA)
+* The degeneration keeps the source's gm near a tenth of the follower's, with pbias above 0.25 V at ss_1v08_m20 for XM5.
+XM5 pbias nbias vss vss sg13_lv_nmos w=10u l=1u m=2
+XM6 pbias pbias pdeg vdd sg13_lv_pmos w=8u l=4u
+XR2 vdd pdeg vss rppd w=0.5u l=435u b=0
+
+* pseudo-resistor replica
+* 1 nA per 1u/1u at typical; at ff_1v32_85 rbias sits near vss because the lv NMOS leaks more than the replica at zero gate voltage
+XM7 rbias pcore vdd vdd sg13_lv_pmos w=0.8u l=10u
+XM8 rbias rbias vss vss sg13_lv_nmos w=20u l=1u
+
+* start-up
+* XM9 is a weak pull-up (57 nA at typical) that XM10 overrides once nbias is up; start then releases XM12.
+XM9 start enb vdd vdd sg13_lv_pmos w=0.15u l=100u
+XM10 start nbias vss vss sg13_lv_nmos w=4u l=1u
+XM11 start enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XM12 pcore start vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* power-down clamps
+XM13 pcore en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XM14 pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XM15 nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XM16 rbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* wire load
+Cenb enb vss 2f
+Cpcore pcore vss 3f
+Csource source vss 3f
+Cpdeg pdeg vss 3f
+Cstart start vss 2f
+.ends

@@ -1,0 +1,111 @@
+"""Known answers for the channel's figure code."""
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import figures  # noqa: E402
+
+
+def uneven_times(stop, points, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
+    return np.concatenate([[0], np.cumsum(steps)]) * stop / np.sum(steps)
+
+
+class Harmonics(unittest.TestCase):
+    def setUp(self):
+        self.times = uneven_times(3e-3, 30000)
+        phase = 2 * math.pi * 1e3 * self.times
+        self.source = 0.003 * np.sin(phase + 0.3)
+        self.output = 0.6 - 0.03 * np.sin(phase + 0.3) + 0.0003 * np.sin(2 * phase) + 0.0004 * np.cos(3 * phase)
+
+    def test_gain_of_ten_is_20_db(self):
+        self.assertAlmostEqual(figures.gain_db(self.times, self.output, self.source, 1e3, 1e-3, 2), 20.0, places=2)
+
+    def test_swapped_signals_give_minus_20_db(self):
+        self.assertAlmostEqual(figures.gain_db(self.times, self.source, self.output, 1e3, 1e-3, 2), -20.0, places=2)
+
+    def test_thd_of_known_harmonics(self):
+        # 0.3 mV and 0.4 mV on 30 mV give 0.5 mV, or 1.667%
+        self.assertAlmostEqual(figures.thd_pct(self.times, self.output, 1e3, 1e-3, 2), 100 * 0.0005 / 0.03, places=3)
+
+    def test_window_outside_run_fails(self):
+        with self.assertRaises(ValueError):
+            figures.harmonic(self.times, self.output, 1e3, 2e-3, 2)
+
+
+class Wake(unittest.TestCase):
+    def test_settle_of_exponential(self):
+        times = uneven_times(1.1e-3, 20000)
+        values = 0.7 - 0.05 * np.exp(-times / 100e-6)
+        settle, level = figures.settle_mv(times, values, 200e-6, 1e-3)
+        expected = 50 * (math.exp(-2) - math.exp(-10))
+        self.assertAlmostEqual(settle, expected, places=2)
+        self.assertAlmostEqual(level, 0.7 - 0.05 * math.exp(-10), places=6)
+
+    def test_settle_picks_worst_side_in_both_orders(self):
+        times = np.linspace(0, 1e-3, 10001)
+        for sign in (1, -1):
+            values = 0.6 + sign * np.where((times > 0.3e-3) & (times < 0.31e-3), 0.03, 0.0)
+            values = values - sign * np.where((times > 0.5e-3) & (times < 0.51e-3), 0.01, 0.0)
+            self.assertAlmostEqual(figures.settle_mv(times, values, 0.2e-3, 1e-3)[0], 30.0, places=6)
+
+    def test_tone_error_of_growing_tone(self):
+        times = uneven_times(1e-3, 40000)
+        envelope = 1 - 0.04 * np.exp(-(times - 0.2e-3) / 50e-6)
+        values = 0.6 + 0.1 * envelope * np.sin(2 * math.pi * 1e4 * times)
+        error = figures.tone_error_pct(times, values, 1e4, 0.2e-3, 1e-3)
+        # The first cycle's peak and trough fall at 225 us and 275 us.
+        short = 0.04 * (math.exp(-0.5) + math.exp(-1.5)) / 2
+        self.assertAlmostEqual(error, 100 * short, places=2)
+
+    def test_tone_error_worst_cycle_in_both_orders(self):
+        times = np.linspace(0, 1e-3, 100001)
+        for first, second in ((0.95, 1.02), (1.02, 0.95)):
+            amplitude = np.where(times < 0.3e-3, first, np.where(times < 0.4e-3, second, 1.0))
+            values = amplitude * np.sin(2 * math.pi * 1e4 * times)
+            self.assertAlmostEqual(figures.tone_error_pct(times, values, 1e4, 0.2e-3, 1e-3), 5.0, places=1)
+
+
+class Noise(unittest.TestCase):
+    def test_flat_density_over_gain_of_ten(self):
+        frequency = np.logspace(math.log10(20), math.log10(20e3), 400)
+        result = figures.noise_uvrms(frequency, np.full_like(frequency, 1e-6), np.full_like(frequency, 10.0), 20, 20e3)
+        self.assertAlmostEqual(result, 1e6 * 1e-7 * math.sqrt(20e3 - 20), delta=0.01)
+
+    def test_short_sweep_fails(self):
+        frequency = np.logspace(2, 4, 50)
+        with self.assertRaises(ValueError):
+            figures.noise_uvrms(frequency, frequency, frequency, 20, 20e3)
+
+
+class Tables(unittest.TestCase):
+    def test_missing_and_garbled_files_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(ValueError):
+                figures.read_table(Path(folder, "absent.txt"), 1)
+            garbled = Path(folder, "garbled.txt")
+            garbled.write_text("0 1\n1 x\n" * 20)
+            with self.assertRaises(ValueError):
+                figures.read_table(garbled, 1)
+            short = Path(folder, "short.txt")
+            short.write_text("0 1 0 2\n" * 20)
+            with self.assertRaises(ValueError):
+                figures.read_table(short, 1)
+
+    def test_wrdata_pairs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "pairs.txt")
+            path.write_text("".join(f"{t} {2 * t} {t} {3 * t}\n" for t in range(20)))
+            scale, (first, second) = figures.read_table(path, 2)
+            self.assertEqual(list(first[:3]), [0, 2, 4])
+            self.assertEqual(list(second[:3]), [0, 3, 6])
+
+
+if __name__ == "__main__":
+    unittest.main()
