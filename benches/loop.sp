@@ -30,6 +30,10 @@ vprobe_settle amp_settle out_settle dc 0 ac 0
 iprobe_settle 0 amp_settle dc 0 ac 0
 xload_settle out_settle 0 cap_cmim w=81.6u l=81.6u
 
+* The loop's operating point can fall into a latched solution without a hint.
+.nodeset v(out_audio)={0.6*vdd} v(sum_audio)={0.6*vdd} v(ref_audio)={0.6*vdd}
+.nodeset v(out_settle)={0.6*vdd} v(sum_settle)={0.6*vdd} v(ref_settle)={0.6*vdd}
+
 .control
 op
 let offset_audio = v(out_audio) - v(ref_audio)

@@ -13,6 +13,9 @@ xcontrols vdd_dig 0 en settle settle_n static_controls settling=0
 xchannel vdd 0 in out ref en settle settle_n piewake_channel
 xload out 0 cap_cmim w=81.6u l=81.6u
 
+* The loop's operating point can fall into a latched solution without a hint.
+.nodeset v(out)={0.6*vdd} v(xchannel.sum)={0.6*vdd} v(ref)={0.6*vdd}
+
 .control
 op
 let vos_mv = 1000 * (v(out) - v(ref))

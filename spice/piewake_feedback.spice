@@ -1,43 +1,79 @@
 * Piewake capacitive feedback network
 .subckt piewake_feedback vdd vss bufout sum out ref settle settle_n en rbias
 * Cin side set at typical for 20 dB, two plates of cin_side square
-.param cin_side=60.5u
+.param cin_side=58.8u
 
 * input and feedback capacitors, top plates on sum
 xcin1 sum bufout cap_cmim w={cin_side} l={cin_side}
 xcin2 sum bufout cap_cmim w={cin_side} l={cin_side}
 xcf sum out cap_cmim w=25.8u l=25.8u
 
-* pseudo-resistor gate replica
+* refresh level for the stack gates
 * 5 nA from five copies of the rbias device, so pgate settles early in the settle phase
 xreplica pgate pgate ref ref sg13_lv_pmos w=20u l=1u
 xsink pgate rbias vss vss sg13_lv_nmos w=5u l=1u ng=5
 
-* Pseudo-resistor stack, sum to out
-* Four elements keep each under 50 mV at a 200 mV peak output. Each sits in its own
-* well with bulk on its out side, and is long and narrow for resistance at ff_1v32_85.
-xstack0 sum pgate node1 node1 sg13_lv_pmos w=0.15u l=45u
-xstack1 node1 pgate node2 node2 sg13_lv_pmos w=0.15u l=45u
-xstack2 node2 pgate node3 node3 sg13_lv_pmos w=0.15u l=45u
-xstack3 node3 pgate out out sg13_lv_pmos w=0.15u l=45u
+* pseudo-resistor stack, sum to out
+* Each element sits in its own well with bulk on its out side. The two sum-side elements
+* share gatea and the two out-side elements share gateb, each gate driven from out.
+xstack0 sum gatea node1 node1 sg13_lv_pmos w=0.15u l=45u
+xstack1 node1 gatea node2 node2 sg13_lv_pmos w=0.15u l=45u
+xstack2 node2 gateb node3 node3 sg13_lv_pmos w=0.15u l=45u
+xstack3 node3 gateb out out sg13_lv_pmos w=0.15u l=45u
+
+* gate bootstrap from out
+* gatea follows out at about 0.2 and gateb at about 0.7, near the midpoints of their
+* elements, so no element sees the whole output swing between gate and source.
+xboota out gatea cap_cmim w=10u l=10u
+xholda gatea ref cap_cmim w=20u l=20u
+xbootb out gateb cap_cmim w=25u l=25u
+xholdb gateb ref cap_cmim w=14u l=14u
+
+* gate DC level, one weak replica a gate
+* About 150 pA at tt_1v20_27 keeps the diode above 0.2 Gohm, enough for 1 kHz tracking on
+* about 1 pF of gate. The sink grows to about 3 nA at ff_1v32_85, where tracking is lost.
+xdioda gatea gatea ref ref sg13_lv_pmos w=0.15u l=0.5u
+xsinka gatea rbias vss vss sg13_lv_nmos w=0.15u l=4u
+xdiodb gateb gateb ref ref sg13_lv_pmos w=0.15u l=0.5u
+xsinkb gateb rbias vss vss sg13_lv_nmos w=0.15u l=4u
+
+* gate refresh during fast settle
+* The weak replicas need milliseconds from power-down, so settle loads pgate onto both gates.
+xrefan gatea settle pgate vss sg13_lv_nmos w=0.15u l=0.13u
+xrefap gatea settle_n pgate vdd sg13_lv_pmos w=0.15u l=0.13u
+xrefbn gateb settle pgate vss sg13_lv_nmos w=0.15u l=0.13u
+xrefbp gateb settle_n pgate vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * fast-settle transmission gate across Cf, minimum size for small injection
 xsettlen sum settle out vss sg13_lv_nmos w=0.3u l=0.13u
 xsettlep sum settle_n out vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* Reference divider, 0.6 of vdd with the switch's drop
-* 50 k over 75 k gives 30 k Thevenin and 9.6 uA at 1.2 V.
-xtop vdd ref vss rppd w=1u l=186u b=0
-xbottom ref divlow vss rppd w=1u l=279u b=0
-xpowerdown divlow en vss vss sg13_lv_nmos w=4u l=0.13u
+* power-down short across Cf
+* With the bias off, gate-drain tunnelling of the wide input device lifts sum until the pair
+* conducts through the leaking tail (17 uA at ff_1v32_85). Holding sum at out, which rests at
+* vss, keeps the pair off. Minimum size, because its leakage adds to the drift of sum.
+xpowerdown_short sum en_n out vss sg13_lv_nmos w=0.15u l=0.13u
+
+* reference divider, 0.6 of vdd
+* 48 k over 72 k gives 29 k Thevenin and 10 uA at 1.2 V. The switch sits at the top, so ref
+* falls to vss in power-down and turns the OTA's input pair off, to avoid the leakage of its
+* wide devices at ff_1v32_85. The top is shortened by the switch's 0.3 kohm.
+xenable_p en_n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xenable_n en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpowerdown divtop en_n vdd vdd sg13_lv_pmos w=8u l=0.13u
+xtop divtop ref vss rppd w=1u l=184.8u b=0
+xbottom ref vss vss rppd w=1u l=279u b=0
 * 10 pF bypass, 0.3 us with the divider
 xbypass1 ref vss cap_cmim w=58u l=58u
 xbypass2 ref vss cap_cmim w=58u l=58u
 
 * wire loads
 cw_pgate pgate vss 3f
+cw_gatea gatea vss 2f
+cw_gateb gateb vss 2f
 cw_node1 node1 vss 1f
 cw_node2 node2 vss 1f
 cw_node3 node3 vss 1f
-cw_divlow divlow vss 2f
+cw_divtop divtop vss 2f
+cw_en_n en_n vss 1f
 .ends
