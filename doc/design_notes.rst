@@ -29,6 +29,17 @@ Gate element below 3e10 ohm at ff_1v32_85
    bias and buffer), which puts a pole near 120 Hz at ``in`` and costs 0.2 dB of gain at 1 kHz. An
    element whose gate can sit below its source (a lifted reference) is needed to meet the line.
 
+Bootstrapped gate element stepping at wake
+   A version of the gate element shared one gate (``rgate``) among four NMOS 0.15u/100u, coupled
+   from the buffer's output by cap_cmim and held at ``rbias`` by a weak PMOS. At enable the output
+   steps from about 0.1 V to 0.49 V and coupled 0.3 V onto ``rgate``, which then relaxed over tens
+   of ms while the element pulled ``in`` around. Wake at tt_1v20_27 missed the tone row (1.04%) and
+   wake at ss_1v08_m20 was void (``signoff run``). A switch that preset ``in`` during fast settle
+   leaked about 1 pA even at 0.15u/10u, and at ff_1v32_85 it put a pole near 3 kHz at ``in`` (gain
+   8 dB). The buffer went back to the fixed-gate element, which gave the same channel THD at tt and
+   ss (0.39%, ``signoff sim`` thd in a copy of the project), so the bootstrap bought nothing once the
+   feedback stack was linear. No switch may touch ``in``.
+
 Current source gm above a tenth of the follower's
    The follower's gm/I is 18 to 24, so the rule asks gm/I of at most 2 from the source, which plain
    strong inversion cannot give within 1.08 V. Degeneration by rppd reaches a ratio of about 0.11.
@@ -54,11 +65,37 @@ Falling slew 1.0 V/us at ss_1v08_m20
    tail. The PMOS loads were widened (W/L from 3 to 5) and the dead zone cut from 2 to 1.5 times.
    This took the fast-settle margin at ff_1v32_85 from 58 to 51 degrees.
 
+Power-down current 6.9 uA at ff_1v32_85
+   With the bias off, the wide lv NMOS of the OTA (tail 50u, injectors 56u each) leaked about
+   1.6 uA at 85 C through the input pair, and the diode loads, output mirrors, subtractor copies and
+   cascode bias copied it again (``signoff run``, bench ``idle``). In the bias block, the core and
+   pbias sinks leaked 0.46 uA each from nodes clamped at ``vdd``. Longer channels do not help,
+   because leakage and on-current scale together. The OTA's sinks now share a switched foot (40u/0.13u
+   to ``vss``), driven from a detector on ``nbias`` that compares against the leakage of an identical
+   device held off, because ``nbias`` is only 91 mV at ff_1v32_85. Short switches under the two bias
+   sinks do the same there. The channel draws 0.23 uA powered down at ff_1v32_85.
+
+Sneak path around the foot switch
+   The first switched foot left 0.58 uA, because the subtractor diodes ran backwards into ``x1`` and
+   ``x2`` and on through the subtractor sinks to ``vss``. Every sink of the subtractor now sits on the
+   foot.
+
+Leakage detector stuck at ss_1v08_m20
+   A fixed pull-up against a 2u detector left the inverter's input at 0.47 V at ss_1v08_m20, where a
+   narrow lv NMOS carries far less per um than a wide one, and the inverter drew 0.17 uA. The
+   detector is compared with an off device of its own size instead.
+
 A parameter named ``LN``
    ``l={LN}`` clashed with ngspice's ``ln()`` function. Sizes are written as numbers.
 
 Feedback network and channel
 ----------------------------
+
+Ground-referred ``ref`` in power-down lifted ``sum``
+   With the divider's switch at the top, ``ref`` falls to ``vss`` in power-down, but gate-drain
+   tunnelling of the wide input device then lifted ``sum`` to 0.21 V until the pair conducted through
+   the leaking tail (17 uA at ff_1v32_85, scratch operating point). A minimum NMOS driven by the
+   inverted ``en`` holds ``sum`` at ``out`` in power-down.
 
 Stand-in drain at the supply
    In the first scratch run of the feedback block, the stand-in input device had its drain at

@@ -10,14 +10,14 @@ XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 XM1 nbias nbias vss vss sg13_lv_nmos w=10u l=1u
 XM2 pcore nbias source vss sg13_lv_nmos w=10u l=1u m=8
 * sets the core current
-XR1 source vss vss rppd w=0.5u l=215u b=0
+XR1 source rfoot vss rppd w=0.5u l=215u b=0
 XM3 nbias pcore vdd vdd sg13_lv_pmos w=4u l=2u
 XM4 pcore pcore vdd vdd sg13_lv_pmos w=4u l=2u
 
 * buffer current-source bias
 * XM6 and its resistor are the buffer's source scaled by 1/3 in width, so the copy is 3x (about 4.6 uA)
 * The degeneration keeps the source's gm near a tenth of the follower's, with pbias above 0.25 V at ss_1v08_m20 for XM5.
-XM5 pbias nbias vss vss sg13_lv_nmos w=10u l=1u m=2
+XM5 pbias nbias pfoot vss sg13_lv_nmos w=10u l=1u m=2
 XM6 pbias pbias pdeg vdd sg13_lv_pmos w=8u l=4u
 XR2 vdd pdeg vss rppd w=0.5u l=435u b=0
 
@@ -38,6 +38,12 @@ XM13 pcore en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XM14 pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XM15 nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XM16 rbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* power-down feet
+* XM2 and XM5 leak about 0.46 uA each at ff_1v32_85 with nbias at vss and their drains
+* clamped to vdd, so their sources are opened. Short switches leak only 2 nA/um there.
+* The drops are 0.3 mV under R1 and 0.3 mV under XM5 at ss_1v08_m20.
+XM17 rfoot en vss vss sg13_lv_nmos w=2u l=0.13u
+XM18 pfoot en vss vss sg13_lv_nmos w=5u l=0.13u
 
 * wire load
 Cenb enb vss 2f
@@ -45,4 +51,6 @@ Cpcore pcore vss 3f
 Csource source vss 3f
 Cpdeg pdeg vss 3f
 Cstart start vss 2f
+Crfoot rfoot vss 1f
+Cpfoot pfoot vss 1f
 .ends

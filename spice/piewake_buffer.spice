@@ -1,4 +1,4 @@
-* piewake_buffer: PMOS source follower with a bootstrapped gate pseudo-resistor
+* piewake_buffer: PMOS source follower with a gate-biased pseudo-resistor
 .subckt piewake_buffer vdd vss in out pbias rbias
 
 * follower in its own n-well
@@ -11,28 +11,11 @@ XMcs out pbias degen vdd sg13_lv_pmos w=24u l=4u
 XRcs vdd degen vss rppd w=1.5u l=435u b=0
 
 * gate pseudo-resistor
-* Four long elements share one gate that follows the input at about 0.75 (near 1/n).
-* With the gate tracking, the element conducts as sinh of the swing and stops rectifying.
-XMr1 in rgate mid1 vss sg13_lv_nmos w=0.15u l=100u
-XMr2 mid1 rgate mid2 vss sg13_lv_nmos w=0.15u l=100u
-XMr3 mid2 rgate mid3 vss sg13_lv_nmos w=0.15u l=100u
-XMr4 mid3 rgate vss vss sg13_lv_nmos w=0.15u l=100u
+* Two long elements in series halve the leakage at ff_1v32_85 and still sink several times Ig at ss_1v08_m20.
+XMr1 in rbias mid vss sg13_lv_nmos w=0.15u l=100u
+XMr2 mid rbias vss vss sg13_lv_nmos w=0.15u l=100u
 
-* gate bootstrap from the follower output
-* The coupling cap hangs on out rather than in, so it neither loads the 5 pF source nor
-* carries the hold device's noise current into the input.
-XCboot out rgate cap_cmim w=48u l=48u
-XChold rgate vss cap_cmim w=25u l=25u
-
-* gate hold at rbias
-* Vsg equals rbias, which falls from 0.13 V at ss_1v08_m20 to near zero at ff_1v32_85, so the
-* hold stays above 1 Gohm hot (1 kHz tracking) and low enough cold for the elements' gate leakage.
-XMhold rgate vss rbias rbias sg13_lv_pmos w=0.5u l=0.5u
-
-* wire loads
+* wire load
 Cdegen degen vss 2f
-Crgate rgate vss 2f
-Cmid1 mid1 vss 1f
-Cmid2 mid2 vss 1f
-Cmid3 mid3 vss 1f
+Cmid mid vss 1f
 .ends
