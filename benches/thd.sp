@@ -25,10 +25,10 @@ if abs(rest_offset) > 0.1
   echo "void: out rests more than 0.1 V from ref"
   quit 1
 end
-tran 1u 3m 0 1u
-meas tran out_peak max v(out) from=1m to=3m
-meas tran out_trough min v(out) from=1m to=3m
-echo "1e-3 2" > window.txt
+tran 1u 10m 0 1u
+meas tran out_peak max v(out) from=8m to=10m
+meas tran out_trough min v(out) from=8m to=10m
+echo "8e-3 2" > window.txt
 wrdata thd.txt v(out) v(voc)
 .endc
 .end

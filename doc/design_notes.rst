@@ -119,3 +119,30 @@ Microphone back volume floating in DC
    The back-volume compliance in series with the membrane's left a node with no DC path, and the
    operating point failed. A vent resistance across the back volume, with its corner below 0.1 Hz,
    gives it one.
+
+Stack gates losing the bootstrap at ff_1v32_85
+   The stack's gate levels were first held by weak replicas whose sinks were gated from ``rbias``.
+   At ff_1v32_85 ``rbias`` sits near 5 mV, below four thermal voltages, so every sink at full drain
+   voltage carried many times the replica's current, the gate path fell to about 1e7 ohm, and the
+   gates stopped following ``out``. The channel gave 3.5% THD there. Each gate is now held by a
+   symmetric pair of long PMOS (0.15u/200u), a diode from ``ref`` against an equal device gated one
+   drop lower, whose current is an odd function of the gate's swing. A hold gated from a lower
+   replica in one direction only pumped ``gateb`` 40 mV low and raised THD at tt_1v20_27 to 1.6%
+   (scratch runs).
+
+Operating point of a very weak hold
+   An anti-series hold with its wells on the middle node reached 1e14 ohm at ss_1v08_m20, and the
+   operating point failed there and fell back to a railed transient solution. The op converged up
+   to about 1e12 ohm. The hold is now biased from its own replica.
+
+pgate too slow at ss_1v08_m20
+   The refresh level ``pgate`` was still 0.58 V at the end of fast settle at ss_1v08_m20, against
+   0.41 V final, so the stack started weak and ``out`` crept. Its sink is now four 4u/10u devices,
+   and the gate caps' bottom plates sit on ``vss`` so the gates start low and are pulled up. pgate
+   is within 1 mV 40 us after enable at every corner (scratch probes of the ``drift`` deck).
+
+THD window inside the high-pass start-up
+   The ``thd`` bench first measured over 1 to 3 ms. The tone starts at 0, and the high-pass of the
+   stack and Cf leaves a decaying offset whose time constant is near 2 ms at ff_1v32_85, so an 8 mV
+   ramp in the window already read as about 1% THD. The bench now runs 10 ms and measures the last
+   two cycles.

@@ -9,9 +9,14 @@ xcin2 sum bufout cap_cmim w={cin_side} l={cin_side}
 xcf sum out cap_cmim w=25.8u l=25.8u
 
 * refresh level for the stack gates
-* 5 nA from five copies of the rbias device, so pgate settles early in the settle phase
-xreplica pgate pgate ref ref sg13_lv_pmos w=20u l=1u
-xsink pgate rbias vss vss sg13_lv_nmos w=5u l=1u ng=5
+* Long sinks track rbias far more flatly across corners than short ones (1.9, 2.1 and 12 nA
+* for 4u/10u at ss, tt and ff). Four of them put pgate within 1 mV of final 40 us after enable.
+xreplica pgate pgate ref ref sg13_lv_pmos w=11.5u l=1u
+xsink pgate rbias vss vss sg13_lv_nmos w=16u l=10u ng=4
+
+* hold bias, one drop below pgate
+xhold_diode holdbias holdbias pgate pgate sg13_lv_pmos w=1.8u l=1u
+xhold_sink holdbias rbias vss vss sg13_lv_nmos w=4u l=10u
 
 * pseudo-resistor stack, sum to out
 * Each element sits in its own well with bulk on its out side. The two sum-side elements
@@ -23,19 +28,22 @@ xstack3 node3 gateb out out sg13_lv_pmos w=0.15u l=45u
 
 * gate bootstrap from out
 * gatea follows out at about 0.2 and gateb at about 0.7, near the midpoints of their
-* elements, so no element sees the whole output swing between gate and source.
-xboota out gatea cap_cmim w=10u l=10u
-xholda gatea ref cap_cmim w=20u l=20u
-xbootb out gateb cap_cmim w=25u l=25u
-xholdb gateb ref cap_cmim w=14u l=14u
+* elements, so no element sees the whole output swing between gate and source. The bottom
+* plates sit on vss, so the gates start below their level at enable and the replica pulls
+* them up quickly.
+xboota out gatea cap_cmim w=14.1u l=14.1u
+xholda gatea vss cap_cmim w=26u l=26u
+xbootb out gateb cap_cmim w=35.4u l=35.4u
+xholdb gateb vss cap_cmim w=14.5u l=14.5u
 
-* gate DC level, one weak replica a gate
-* About 150 pA at tt_1v20_27 keeps the diode above 0.2 Gohm, enough for 1 kHz tracking on
-* about 1 pF of gate. The sink grows to about 3 nA at ff_1v32_85, where tracking is lost.
-xdioda gatea gatea ref ref sg13_lv_pmos w=0.15u l=0.5u
-xsinka gatea rbias vss vss sg13_lv_nmos w=0.15u l=4u
-xdiodb gateb gateb ref ref sg13_lv_pmos w=0.15u l=0.5u
-xsinkb gateb rbias vss vss sg13_lv_nmos w=0.15u l=4u
+* gate hold, a symmetric pair for each gate
+* A diode from ref against an equal device gated one drop lower conducts as sinh of the gate's
+* swing, so it does not pump the gate. Long and narrow, so the hold stays near 1 kHz tracking
+* at ff_1v32_85, where the older rbias-gated sinks ran 20 to 60 times hotter.
+xdioda gatea gatea ref ref sg13_lv_pmos w=0.15u l=200u
+xsinka vss holdbias gatea gatea sg13_lv_pmos w=0.15u l=200u
+xdiodb gateb gateb ref ref sg13_lv_pmos w=0.15u l=200u
+xsinkb vss holdbias gateb gateb sg13_lv_pmos w=0.15u l=200u
 
 * gate refresh during fast settle
 * The weak replicas need milliseconds from power-down, so settle loads pgate onto both gates.
@@ -69,6 +77,7 @@ xbypass2 ref vss cap_cmim w=58u l=58u
 
 * wire loads
 cw_pgate pgate vss 3f
+cw_holdbias holdbias vss 2f
 cw_gatea gatea vss 2f
 cw_gateb gateb vss 2f
 cw_node1 node1 vss 1f
