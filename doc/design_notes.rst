@@ -4,6 +4,18 @@ Design notes
 Each design failure met while building the channel is kept here with its cause and its fix, so that
 nobody has to find it twice. Figures name the run that showed them.
 
+Noise, first attempt
+--------------------
+
+The channel gives 57.7 uVrms at tt_1v20_27, 51.2 at ss_1v08_m20 and 137.7 at ff_1v32_85 from 20 Hz to
+20 kHz (bench ``noise``, ``signoff run``), against 15 uVrms. The lone-device table of the
+characterisation shows why. A PMOS follower of 4 um2 (8u/0.25u), which keeps its gate current at
+9 pA at ff_1v32_85, has about 40 uVrms of flicker noise on its own. Reaching 6 uVrms takes about
+160 um2, which leaks 190 to 390 pA at ff_1v32_85 and breaks the drift line at ``in`` by more than ten
+times. At ff_1v32_85 the gate element's own noise adds as much again. The OTA gives about 8 uVrms at
+its input with the pair at 300u/1u. This is the first recorded attempt. The row stays open, and two
+more attempts with their analysis are due before it can be shown out of reach.
+
 Bias and buffer
 ---------------
 

@@ -92,6 +92,8 @@ fixed in the plan, or is kept open with its reason. No limit of the specificatio
        12 pA at ``in``, the gate charges with a 150 ms time constant and ``out`` can fall 0.4 V by
        60 ms, while wake_settle still passes at 1 ms.
      - high
-     - The drift of both nodes must be budgeted to steady state, which asks for smaller gate currents
-       and pseudo-resistors that sink clearly more than them at every corner. Not built yet.
-     - A silent wake run of about 0.5 s with the same 20 mV limit. Not built yet, listed as open.
+     - The case holds. The drift of both nodes must be budgeted to steady state, which asks for
+       smaller DC drops across both pseudo-resistors at every corner. Not fixed yet.
+     - Bench ``drift`` (the project's row wake_drift, 20 mV to 0.5 s with control edges in place of
+       the sequencer) gives 26.5 mV at tt_1v20_27, 71.9 mV at ss_1v08_m20 and 14.5 mV at
+       ff_1v32_85 (``signoff run``). Listed as open.
