@@ -1,20 +1,7 @@
 * Piewake output offset from the divider level, one mismatch sample
-.include ../spice/piewake_channel.spice
-.include mic.spice
-.include controls.spice
+.include audio_channel.spice
 
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-vdigital vdd_dig 0 {vdd}
 vpressure pressure 0 0
-
-xmic pressure voc in 0 mic_mems
-xcontrols vdd_dig 0 en settle settle_n static_controls settling=0
-xchannel vdd 0 in out ref en settle settle_n piewake_channel
-xload out 0 cap_cmim w=81.6u l=81.6u
-
-* The loop's operating point can fall into a latched solution without a hint.
-.nodeset v(out)={0.6*vdd} v(xchannel.sum)={0.6*vdd} v(ref)={0.6*vdd}
 
 .control
 op
