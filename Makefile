@@ -4,7 +4,7 @@ CONFIG := signoff/piewake.toml
 CORNER ?= tt_1v20_27
 JOBS ?= $(shell nproc)
 
-.PHONY: build test tt corners mc wake characterise layout model datasheet seq-bench rtl-build own-tests
+.PHONY: build test tt corners mc wake crossings characterise layout model datasheet seq-bench rtl-build own-tests
 
 build: rtl-build
 
@@ -15,6 +15,10 @@ tt: build
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --out build/wake_$(CORNER)
+
+# fast and hot at low supply, outside the locked corners
+crossings: build
+	$(SIGNOFF) sim $(CONFIG) idle gain thd loop slew adaptive startup drift wake --corner ff_1v32_85 --at vdd=1.08 --samples 0 --out build/crossings
 
 characterise:
 	python3 doc/characterise.py
