@@ -74,7 +74,7 @@ def main():
                     rows.append((device, f"{w:g}/{l:g}", f"{w * l:g}", f"{current * 1e6:g}", corner, f"{vgs:.3f}",
                                  f"{abs(result['i(vgate)']) * 1e12:.3g}", f"{result['inoise_spectrum'] * 1e9:.3g}",
                                  f"{result['inoise_total'] * 1e6:.3g}"))
-    header = ("device", "W/L (um)", "area (um2)", "I (uA)", "corner", "|Vgs| (V)", "Ig (pA)", "vn at 1 kHz (nV/rtHz)", "vn 20 Hz to 20 kHz (uVrms)")
+    header = ("device", "W/L (um)", "area (um2)", "I (uA)", "corner", "Vgs, magnitude (V)", "Ig (pA)", "vn at 1 kHz (nV/rtHz)", "vn 20 Hz to 20 kHz (uVrms)")
     widths = [max(len(str(row[k])) for row in [header, *rows]) for k in range(len(header))]
     line = " ".join("=" * width for width in widths)
     table = [line, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), line]
