@@ -17,11 +17,13 @@ wake_settle (wake)        0.52 mV   20           met
 wake_tone (wake)          0.039 %   1            met
 gain (gain)               19.73 dB  19.5 to 20.5 met
 thd (thd)                 0.59 %    1            met
-ota_slew (slew)           1.03 V/us 1.5          unmet, falling edge
+ota_slew (slew)           2.17 V/us 1.5          met
 loop_stability (loop)     62.7 deg  45           met
 adaptive_gain (adaptive)  0.63      0.9          met
 bias_startup (startup)    0.11 us   50           met
 wake_drift (drift)        16.9 mV   20           met
 ========================= ========= ============ ===================
 
-The slow edge is kept as an open case in the pending list. The rising edge gives 2.08 V/us there.
+The first run gave 1.03 V/us on the falling edge. The OTA's diode loads were then shortened (see
+the design notes), and ``signoff sim`` of ``slew`` at the crossing gave 2.17 V/us (rising edge 3.38).
+The other rows of the table come from the run before that change and were not run again there.

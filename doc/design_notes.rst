@@ -97,6 +97,17 @@ Leakage detector stuck at ss_1v08_m20
    narrow lv NMOS carries far less per um than a wide one, and the inverter drew 0.17 uA. The
    detector is compared with an off device of its own size instead.
 
+Falling slew 1.03 V/us at fast and hot with a 1.08 V supply
+   At this crossing (``make crossings``) the kick at ``inn`` lifted the tail to 0.56 V, and the
+   l=4u diode load needed 0.51 V of source-gate drop at 11 uA, so ``d2`` sat only 14 mV above the
+   tail. The input device stayed in triode and the pair never switched. More adaptive boost made it
+   worse, because the extra tail current pulled ``d2`` lower. The diode loads, output mirrors and
+   subtractor copies went from l=4u to l=2u at the same widths, which lowers the drop without adding
+   capacitance at the diode nodes. The slew there is 2.17 V/us, and the fast-settle margin at
+   ss_1v08_m20 rose from 50 to 55 degrees. Shortening the loads alone first left the l=4u subtractor
+   copies copying a sixteenth instead of a quarter, and the rising slew fell to 1.04 V/us at
+   ss_1v08_m20.
+
 A parameter named ``LN``
    ``l={LN}`` clashed with ngspice's ``ln()`` function. Sizes are written as numbers.
 

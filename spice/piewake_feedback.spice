@@ -1,7 +1,7 @@
 * Piewake capacitive feedback network
 .subckt piewake_feedback vdd vss bufout sum out ref settle settle_n en rbias
 * Cin side set at typical for 20 dB, two plates of cin_side square
-.param cin_side=58.8u
+.param cin_side=59.3u
 
 * input and feedback capacitors, top plates on sum
 xcin1 sum bufout cap_cmim w={cin_side} l={cin_side}

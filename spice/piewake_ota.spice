@@ -12,16 +12,17 @@ XM2 d2 inn tail vss sg13_lv_nmos w=300u l=1u ng=30
 XM5 tail nbias foot vss sg13_lv_nmos w=50u l=1u ng=5
 
 * diode loads
-* wide enough that the input drains stay above the tail when inn is kicked
-* upward by 0.1 V (falling slew), narrow enough for the mirror pole
-XM3 d1 d1 vdd vdd sg13_lv_pmos w=20u l=4u ng=4
-XM4 d2 d2 vdd vdd sg13_lv_pmos w=20u l=4u ng=4
+* Short for a low Vsg, so that the input drains stay above the tail when inn is
+* kicked upward during the falling slew. At ff_1v32_85 on a 1.08 V supply l=4u left
+* d2 only 15 mV above the tail, XM2 went into triode and XM1 kept 5 of 11 uA, which
+* halved the falling slew (1.03 V/us, 2.17 at l=2u).
+XM3 d1 d1 vdd vdd sg13_lv_pmos w=20u l=2u ng=4
+XM4 d2 d2 vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 
 * output mirrors, B = 2
-* L = 4u sets the gain; a longer device loads the diode nodes and costs
-* fast-settle phase margin at ff_1v32_85
-XM6 out d1 vdd vdd sg13_lv_pmos w=40u l=4u ng=8
-XM7 h8 d2 vdd vdd sg13_lv_pmos w=40u l=4u ng=8
+* L matches the diodes and sets the gain, 19.7 dB closed loop at ff_1v32_85
+XM6 out d1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XM7 h8 d2 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
 
 * cascoded NMOS mirror
 * wide cascodes, so that their Vgs moves little between idle and full current
@@ -41,21 +42,21 @@ XMCB vc vc vss vss sg13_lv_nmos w=1u l=12u
 * subtractor, I1 above I2
 * XP1A copies I1/4. XN1X sinks 1.5 times I2/4, which keeps the injectors off
 * while the pair is balanced
-XP1A x1 d1 vdd vdd sg13_lv_pmos w=5u l=4u
+XP1A x1 d1 vdd vdd sg13_lv_pmos w=5u l=2u
 XN1X x1 h8 foot vss sg13_lv_nmos w=1.5u l=4u
 XN1D x1 x1 foot vss sg13_lv_nmos w=20u l=1u ng=5
 * injector ratio 2.8 on a quarter copy gives A = 0.7; wide for under 60 mV of Vdsat at full current
 XN1I tail x1 foot vss sg13_lv_nmos w=56u l=1u ng=14
 
 * subtractor, I2 above I1
-XP1B c1 d1 vdd vdd sg13_lv_pmos w=5u l=4u
+XP1B c1 d1 vdd vdd sg13_lv_pmos w=5u l=2u
 XN1C c1 c1 foot vss sg13_lv_nmos w=4u l=1u
-XP2A x2 d2 vdd vdd sg13_lv_pmos w=5u l=4u
+XP2A x2 d2 vdd vdd sg13_lv_pmos w=5u l=2u
 * XN2X sinks 1.5 times I1/4
 XN2X x2 c1 foot vss sg13_lv_nmos w=6u l=1u
 XN2D x2 x2 foot vss sg13_lv_nmos w=20u l=1u ng=5
 * Wider than XN1I, because this side injects less at full switching. At 56u it set the
-* falling slew at ss_1v08_m20 (1.58 V/us, now 1.72).
+* falling slew at ss_1v08_m20 with l=4u loads (1.58 V/us, 1.72 at 64u).
 XN2I tail x2 foot vss sg13_lv_nmos w=64u l=1u ng=16
 
 * power-down foot
