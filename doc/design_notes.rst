@@ -7,7 +7,7 @@ nobody has to find it twice. Figures name the run that showed them.
 Noise, first attempt
 --------------------
 
-The channel gives 57.7 uVrms at tt_1v20_27, 51.2 at ss_1v08_m20 and 137.7 at ff_1v32_85 from 20 Hz to
+The channel gives 58.5 uVrms at tt_1v20_27, 52.2 at ss_1v08_m20 and 137.4 at ff_1v32_85 from 20 Hz to
 20 kHz (bench ``noise``, ``signoff run``), against 15 uVrms. The lone-device table of the
 characterisation shows why. A PMOS follower of 4 um2 (8u/0.25u), which keeps its gate current at
 9 pA at ff_1v32_85, has about 40 uVrms of flicker noise on its own. Reaching 6 uVrms takes about

@@ -95,5 +95,5 @@ fixed in the plan, or is kept open with its reason. No limit of the specificatio
      - The case holds. The drift of both nodes must be budgeted to steady state, which asks for
        smaller DC drops across both pseudo-resistors at every corner. Not fixed yet.
      - Bench ``drift`` (the project's row wake_drift, 20 mV to 0.5 s with control edges in place of
-       the sequencer) gives 26.5 mV at tt_1v20_27, 71.9 mV at ss_1v08_m20 and 14.5 mV at
+       the sequencer) gives 22.5 mV at tt_1v20_27, 71.4 mV at ss_1v08_m20 and 7.3 mV at
        ff_1v32_85 (``signoff run``). Listed as open.

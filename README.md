@@ -33,25 +33,26 @@ to the tail while a differential input is present.
 The figures below come from `signoff run signoff/piewake.toml` (run by `make test`) on the committed
 sources, read from its `spec/table.md` and `spec/values.csv`. Every block is simulated from its
 schematic with estimated wire loads, because the OTA is not drawn yet. At ss_1v08_m20 and ff_1v32_85
-the same rows are met except noise (51 and 138 uVrms) and the drift row (72 and 14.5 mV).
+the same rows are met except noise (52 and 137 uVrms), and the drift row misses at ss_1v08_m20
+(71 mV).
 The model and the sequencer's flow are not built yet. Every open item, with its reason, is in
 `signoff/pending`.
 
 | row | figure at tt_1v20_27 | unit | limit | status |
 |---|---|---|---|---|
-| quiescent supply current | 37.9 | uA | at most 120 | met |
-| power-down current | 0.00514 | uA | at most 2 | met |
-| output settling, 200 us to 1 ms after enable | 0.693 | mV | at most 20 | met |
-| 10 kHz tone error from 200 us | 0.0698 | % | at most 1 | met |
-| gain at 1 kHz | 19.98 | dB | 19.5 to 20.5 | met |
-| THD, 20 mV peak at 1 kHz | 0.168 | % | at most 1 | met |
-| input-referred noise, 20 Hz to 20 kHz | 57.7 | uVrms | at most 15 | unmet |
-| OTA slew into 10 pF | 2.24 | V/us | at least 1.5 | met |
-| gain after a wake through the sequencer | 20.1 | dB | 19.5 to 20.5 | met |
-| phase margin, worse of audio and fast settle | 60.6 | deg | at least 45 | met |
-| subtractor gain A | 0.773 |  | at most 0.9 | met |
+| quiescent supply current | 38.1 | uA | at most 120 | met |
+| power-down current | 0.00524 | uA | at most 2 | met |
+| output settling, 200 us to 1 ms after enable | 0.39 | mV | at most 20 | met |
+| 10 kHz tone error from 200 us | 0.0659 | % | at most 1 | met |
+| gain at 1 kHz | 20.06 | dB | 19.5 to 20.5 | met |
+| THD, 20 mV peak at 1 kHz | 0.258 | % | at most 1 | met |
+| input-referred noise, 20 Hz to 20 kHz | 58.5 | uVrms | at most 15 | unmet |
+| OTA slew into 10 pF | 3.39 | V/us | at least 1.5 | met |
+| gain after a wake through the sequencer | 20.16 | dB | 19.5 to 20.5 | met |
+| phase margin, worse of audio and fast settle | 69.5 | deg | at least 45 | met |
+| subtractor gain A | 0.805 |  | at most 0.9 | met |
 | bias start-up, worst of four cases | 0.207 | us | at most 50 | met |
-| output drift to 0.5 s (own row) | 26.5 | mV | at most 20 | unmet |
+| output drift to 0.5 s (own row) | 22.5 | mV | at most 20 | unmet |
 | sequencer bench mismatches | 0 |  | at most 0 | met |
 | unknown outputs after reset | 0 |  | at most 0 | met |
 
