@@ -4,7 +4,7 @@ CONFIG := signoff/piewake.toml
 CORNER ?= tt_1v20_27
 JOBS ?= $(shell nproc)
 
-.PHONY: build test tt corners mc wake crossings characterise layout model datasheet seq-bench rtl-build own-tests
+.PHONY: build test tt corners mc wake wake-counts crossings characterise layout model datasheet seq-bench rtl-build own-tests
 
 build: rtl-build
 
@@ -15,6 +15,10 @@ tt: build
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --out build/wake_$(CORNER)
+
+# wake at both ends of the settle count's range
+wake-counts: build
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --at settle_count=64,176 --out build/wake_counts_$(CORNER)
 
 # fast and hot at low supply, outside the locked corners
 crossings: build

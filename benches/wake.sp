@@ -6,12 +6,13 @@
 .include mic.spice
 .include clocking.spice
 .param enable_time=10.3u
+.param settle_count=100
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vdigital vdd_dig 0 {vdd}
 xhub vdd_dig 0 clk rst_n enable hub_signals enable_time={enable_time}
-xsequencer vdd_dig 0 clk rst_n enable bias_en settle settle_n ready wake_sequencer_cosim settle_count=100
+xsequencer vdd_dig 0 clk rst_n enable bias_en settle settle_n ready wake_sequencer_cosim settle_count={settle_count}
 
 * silent channel
 vquiet quiet 0 0

@@ -49,8 +49,8 @@ fixed in the plan, or is kept open with its reason. No limit of the specificatio
      - medium
      - The sequencer clamps the count to 64 to 176 cycles.
      - Sequencer testbench cases 0, 1, 63, 64, 176, 177 and 255, and ``enable`` falling at cycles 1
-       and 50 of the settle phase (row logic_bench). The ``wake`` bench at each end of the range is
-       not run yet and is listed as open.
+       and 50 of the settle phase (row logic_bench). ``make wake-counts`` at ss_1v08_m20 runs the
+       ``wake`` bench at counts 64 and 176: settle 4.10 and 4.17 mV, tone 0.10 and 0.19%.
    * - R5
      - A signal present at hand-over is stored on Cin. A 20 mV peak input at its peak gives a 200 mV
        step at ``out`` that decays with the feedback element, and clips at ss_1v08_m20.

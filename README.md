@@ -68,7 +68,8 @@ make tt      # build, then every channel bench at tt_1v20_27
 make test    # build, the project's own tests, then signoff run on signoff/piewake.toml
 ```
 
-`make wake CORNER=ss_1v08_m20` runs the enable-to-audio transient at one corner, `make crossings`
+`make wake CORNER=ss_1v08_m20` runs the enable-to-audio transient at one corner, `make wake-counts`
+runs it at both ends of the settle count's range (64 and 176 cycles), `make crossings`
 runs the short benches at fast and hot with a 1.08 V supply (results in `doc/crossings.rst`), and
 `make characterise` remakes the table of lone-device gate current and noise. `make corners`, `make mc`,
 `make layout`, `make model` and `make datasheet` are not built yet and say so.
