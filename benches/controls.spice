@@ -11,3 +11,17 @@ xrun en run_in vdd_dig vss sg13g2_buf_1
 xsettle settle settle_in vdd_dig vss sg13g2_buf_1
 xopen settle_n open_in vdd_dig vss sg13g2_buf_1
 .ends
+
+* Timed levels for the benches that wake the channel without the sequencer: enable at
+* {enable_time}, fast settle until {settle_end}, 5 ns edges.
+.subckt timed_controls vdd_dig vss en settle settle_n params: enable_time=5u settle_end=105u
+vrun run_level vss pwl(0 0 {enable_time} 0 {enable_time+5n} {vdd})
+vsettle settle_level vss pwl(0 0 {enable_time} 0 {enable_time+5n} {vdd} {settle_end} {vdd} {settle_end+5n} 0)
+vopen open_level vss pwl(0 {vdd} {enable_time} {vdd} {enable_time+5n} 0 {settle_end} 0 {settle_end+5n} {vdd})
+rrun run_level run_in 1k
+rsettle settle_level settle_in 1k
+ropen open_level open_in 1k
+xrun en run_in vdd_dig vss sg13g2_buf_1
+xsettle settle settle_in vdd_dig vss sg13g2_buf_1
+xopen settle_n open_in vdd_dig vss sg13g2_buf_1
+.ends

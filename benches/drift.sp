@@ -4,22 +4,14 @@
 * level at 1 ms after enable, from 200 us after enable to the end.
 .include ../spice/piewake_channel.spice
 .include mic.spice
+.include controls.spice
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vdigital vdd_dig 0 {vdd}
 vpressure pressure 0 0
 
-* enable at 5 us, fast settle to 105 us, 5 ns edges through kit buffers
-vrun run_level 0 pwl(0 0 5u 0 5.005u {vdd})
-vsettle settle_level 0 pwl(0 0 5u 0 5.005u {vdd} 105u {vdd} 105.005u 0)
-vopen open_level 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 105u 0 105.005u {vdd})
-rrun run_level run_in 1k
-rsettle settle_level settle_in 1k
-ropen open_level open_in 1k
-xrun en run_in vdd_dig 0 sg13g2_buf_1
-xsettle settle settle_in vdd_dig 0 sg13g2_buf_1
-xopen settle_n open_in vdd_dig 0 sg13g2_buf_1
+xcontrols vdd_dig 0 en settle settle_n timed_controls enable_time=5u settle_end=105u
 
 xmic pressure voc in 0 mic_mems
 xchannel vdd 0 in out ref en settle settle_n piewake_channel

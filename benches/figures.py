@@ -101,9 +101,10 @@ def main(argv):
         settle, level = settle_mv(times, silent, enable + 200e-6, enable + 1e-3)
         ref = float(np.interp(enable + 1e-3, times, reference))
         print(f"level_1ms_v = {level:.6g}")
-        # The output's range is 0.45 to 0.85 V at 1.08 V, its rest level plus or minus 0.2 V.
-        if abs(level - ref) > 0.2:
-            sys.exit(f"void: the 1 ms level {level:.3f} V lies outside the output range, ref {ref:.3f} V plus or minus 0.2 V")
+        # The output's range is ref plus or minus 0.2 V. The run is voided at half of that, as the
+        # operating-point benches are, because a rest level that far off already breaks the swing.
+        if abs(level - ref) > 0.1:
+            sys.exit(f"void: the 1 ms level {level:.3f} V lies more than 0.1 V from ref {ref:.3f} V")
         print(f"settle_mv = {settle:.6g}")
         times, (tone,) = read_table(folder / "tone.txt", 1)
         print(f"tone_error_pct = {tone_error_pct(times, tone, 10e3, enable + 200e-6, enable + 1e-3):.6g}")

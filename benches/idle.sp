@@ -3,22 +3,14 @@
 * and is read idle from 300 us to 400 us.
 .include ../spice/piewake_channel.spice
 .include mic.spice
+.include controls.spice
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vdigital vdd_dig 0 {vdd}
 vpressure pressure 0 0
 
-* control edges of 5 ns through kit buffers
-vrun run_level 0 pwl(0 0 50u 0 50.005u {vdd})
-vsettle settle_level 0 pwl(0 0 50u 0 50.005u {vdd} 150u {vdd} 150.005u 0)
-vopen open_level 0 pwl(0 {vdd} 50u {vdd} 50.005u 0 150u 0 150.005u {vdd})
-rrun run_level run_in 1k
-rsettle settle_level settle_in 1k
-ropen open_level open_in 1k
-xrun en run_in vdd_dig 0 sg13g2_buf_1
-xsettle settle settle_in vdd_dig 0 sg13g2_buf_1
-xopen settle_n open_in vdd_dig 0 sg13g2_buf_1
+xcontrols vdd_dig 0 en settle settle_n timed_controls enable_time=50u settle_end=150u
 
 xmic pressure voc in 0 mic_mems
 xchannel vdd 0 in out ref en settle settle_n piewake_channel
