@@ -9,6 +9,7 @@ JOBS ?= $(shell nproc)
 build: rtl-build
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 tt: build
 	$(SIGNOFF) sim $(CONFIG) idle function gain thd noise loop slew adaptive startup --corner tt_1v20_27 --samples 0 --out build/tt
@@ -27,7 +28,7 @@ crossings: build
 characterise:
 	python3 doc/characterise.py
 
-corners mc layout model datasheet:
+corners mc model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 own-tests:
