@@ -1,8 +1,9 @@
 # Piewake OTA layout from the kit's PCells: klayout -zz -r layout/piewake_ota.py -rd out=build/layout/piewake_ota.gds
 #
-# Three device rows and two Metal3 net buses. Row n0 lies under bus a and reaches it on Metal2,
-# row n1 lies over bus a, mirrored, and reaches it on Metal4, and row p lies over bus b, mirrored,
-# and reaches it on Metal2. Nets on both buses are joined by Metal4 links at the left end.
+# Four device rows and two Metal3 net buses. Row n0 lies under bus a and reaches it on Metal2,
+# row n1 lies over bus a, mirrored, and reaches it on Metal4. Rows p1 and p2 lie over bus b,
+# mirrored, in one n-well; p1 reaches the bus on Metal2 and p2 on Metal4 across p1. Nets on
+# both buses are joined by Metal4 links at the left end.
 # Device sizes and nets come from the schematic, so the two cannot drift apart; placement,
 # splits and the bus order are drawn here.
 
@@ -17,18 +18,21 @@ PORTS = ["vdd", "vss", "inp", "inn", "out", "nbias"]
 ROW_N0 = [
     ("dummy", "XM1"), ("XM1", 0, 2), ("XM2", 0, 2), ("dummy", "XM2"),
     ("XM5", 0, 1), ("XN1I", 0, 1), ("XN2I", 0, 1), ("XSW", 0, 1),
+    ("XMB0", 0, 1), ("XMCB", 0, 1), ("XDET", 0, 1), ("XREF", 0, 1), ("XINVN", 0, 1),
 ]
 ROW_N1 = [
     ("dummy", "XM2"), ("XM2", 1, 2), ("XM1", 1, 2), ("dummy", "XM1"),
-    ("XMC8", 0, 1), ("XMC9", 0, 1), ("XM8", 0, 2), ("XM9", 0, 2), ("XM9", 1, 2), ("XM8", 1, 2),
+    ("XMC8", 0, 1), ("XMC9", 0, 1),
+    ("XM8", 0, 3), ("XM9", 0, 3), ("XM8", 1, 3), ("XM9", 1, 3), ("XM8", 2, 3), ("XM9", 2, 3),
     ("XN1X", 0, 1), ("XN1D", 0, 1), ("XN1C", 0, 1), ("XN2X", 0, 1), ("XN2D", 0, 1),
-    ("XMB0", 0, 1), ("XMCB", 0, 1), ("XDET", 0, 1), ("XREF", 0, 1), ("XINVN", 0, 1),
 ]
-ROW_P = [
+ROW_P1 = [
     ("XM6", 0, 4), ("XM3", 0, 2), ("XM6", 1, 4), ("XM6", 2, 4), ("XM3", 1, 2), ("XM6", 3, 4),
+    ("XP1A", 0, 1), ("XP1B", 0, 1), ("XPB0", 0, 1), ("XPB1", 0, 1),
+]
+ROW_P2 = [
     ("XM7", 0, 4), ("XM4", 0, 2), ("XM7", 1, 4), ("XM7", 2, 4), ("XM4", 1, 2), ("XM7", 3, 4),
-    ("XP1A", 0, 1), ("XP1B", 0, 1), ("XP2A", 0, 1),
-    ("XPB0", 0, 1), ("XPB1", 0, 1), ("XLKD", 0, 1), ("XPU", 0, 1), ("XINVP", 0, 1),
+    ("XP2A", 0, 1), ("XLKD", 0, 1), ("XPU", 0, 1), ("XINVP", 0, 1),
 ]
 
 # geometry in um
@@ -217,14 +221,15 @@ def main():
 
     # bus a between n0 and n1, bus b between n1 and p
     nets_a = sorted(set(nets_of(ROW_N0) + nets_of(ROW_N1)) | {"vss"}, key=lambda net: (net not in PORTS, net))
-    nets_b = sorted(set(nets_of(ROW_P)) | {"vdd"}, key=lambda net: (net not in PORTS, net))
+    nets_b = sorted(set(nets_of(ROW_P1) + nets_of(ROW_P2)) | {"vdd"}, key=lambda net: (net not in PORTS, net))
     links = [net for net in nets_a if net in nets_b]
     link_x = [-2.0 - k * 1.0 for k in range(len(links))]
     start_x = min(link_x + [-2.0]) - 1.0
 
     n0_units = make_units(drawing, devices, ROW_N0, "n0", 1)
     n1_units = make_units(drawing, devices, ROW_N1, "n1", 3)
-    p_units = make_units(drawing, devices, ROW_P, "p", 1)
+    p1_units = make_units(drawing, devices, ROW_P1, "p1", 1)
+    p2_units = make_units(drawing, devices, ROW_P2, "p2", 3)
 
     n0_pins, n0_length, n0_extent = place_row(drawing, n0_units, False, 0.0)
     bus_a_y = highest_pin(n0_units) + WIRE / 2 + ROW_TO_BUS
@@ -233,15 +238,20 @@ def main():
 
     bus_b_y = n1_extent[1] + TAP_GAP + TAP_WIDTH + ROW_TO_BUS
     p_base = bus_b_y + (len(nets_b) - 1) * TRACK_PITCH + ROW_TO_BUS
-    p_pins, p_length, p_extent = place_row(drawing, p_units, True, p_base + highest_pin(p_units) + WIRE / 2)
+    p1_pins, p1_length, p1_extent = place_row(drawing, p1_units, True, p_base + highest_pin(p1_units) + WIRE / 2)
+    p2_base = p1_extent[1] + ROW_TO_BUS
+    p2_pins, p2_length, p2_extent = place_row(drawing, p2_units, True, p2_base + highest_pin(p2_units) + WIRE / 2)
+    p_extent = (p1_extent[0], p2_extent[1])
+    p_length = max(p1_length, p2_length)
     length = max(n0_length, n1_length, p_length)
 
     # buses and the verticals onto them
     tracks_a = draw_bus(drawing, nets_a, bus_a_y, start_x, n0_pins + n1_pins)
-    tracks_b = draw_bus(drawing, nets_b, bus_b_y, start_x, p_pins)
+    tracks_b = draw_bus(drawing, nets_b, bus_b_y, start_x, p1_pins + p2_pins)
     connect(drawing, n0_pins, tracks_a, "Metal2")
     connect(drawing, n1_pins, tracks_a, "Metal4")
-    connect(drawing, p_pins, tracks_b, "Metal2")
+    connect(drawing, p1_pins, tracks_b, "Metal2")
+    connect(drawing, p2_pins, tracks_b, "Metal4")
     for x, net in zip(link_x, links):
         drawing.box("Via3", x - VIA / 2, tracks_a[net] - VIA / 2, x + VIA / 2, tracks_a[net] + VIA / 2)
         drawing.box("Via3", x - VIA / 2, tracks_b[net] - VIA / 2, x + VIA / 2, tracks_b[net] + VIA / 2)
@@ -249,20 +259,20 @@ def main():
 
     # substrate ties under n0 and over n1, well tie over p
     ties = [
-        ("ptap1", n0_extent[0] - TAP_GAP - TAP_WIDTH, "vss", tracks_a, "Metal2", 1),
-        ("ptap1", n1_extent[1] + TAP_GAP, "vss", tracks_a, "Metal4", 3),
-        ("ntap1", p_extent[1] + TAP_GAP, "vdd", tracks_b, "Metal2", 1),
+        ("ptap1", n0_extent[0] - TAP_GAP - TAP_WIDTH, length, "vss", tracks_a, "Metal2", 1),
+        ("ptap1", n1_extent[1] + TAP_GAP, length, "vss", tracks_a, "Metal4", 3),
+        ("ntap1", p_extent[1] + TAP_GAP, p_length, "vdd", tracks_b, "Metal4", 3),
     ]
-    for kind, y, net, tracks, metal, levels in ties:
-        tap = drawing.pcell(kind, {"w": f"{length:.3f}u", "l": f"{TAP_WIDTH:.3f}u"})
+    for kind, y, tap_length, net, tracks, metal, levels in ties:
+        tap = drawing.pcell(kind, {"w": f"{tap_length:.3f}u", "l": f"{TAP_WIDTH:.3f}u"})
         drawing.top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(0, y))))
         x = -1.0
         drawing.box("Metal1", x, y + 0.1, 0.5, y + TAP_WIDTH - 0.1)
         drawing.pad(x, y + TAP_WIDTH / 2, levels)
         connect(drawing, [(x, y + TAP_WIDTH / 2, net)], tracks, metal)
 
-    # one well and one implant over the whole p row
-    drawing.box("NWell", -0.6, p_extent[0] - 0.5, length + 0.5, p_extent[1] + TAP_GAP + TAP_WIDTH + 0.5)
+    # one well and one implant over both p rows
+    drawing.box("NWell", -0.6, p_extent[0] - 0.5, p_length + 0.5, p_extent[1] + TAP_GAP + TAP_WIDTH + 0.5)
     drawing.box("pSD", -0.3, p_extent[0] - 0.3, p_length - DEVICE_GAP + 0.3, p_extent[1] + 0.3)
 
     # ports on their Metal3 tracks
