@@ -4,9 +4,9 @@ CONFIG := signoff/piewake.toml
 CORNER ?= tt_1v20_27
 JOBS ?= $(shell nproc)
 
-.PHONY: build test tt corners mc wake wake-counts crossings characterise layout model datasheet seq-bench rtl-build own-tests
+.PHONY: build test tt corners mc wake wake-counts crossings handover characterise layout layout-gds layout-rules model datasheet seq-bench rtl-build own-tests
 
-build: rtl-build
+build: rtl-build layout-gds
 
 include rtl/rtl.mk
 include layout/layout.mk
@@ -25,14 +25,43 @@ wake-counts: build
 crossings: build
 	$(SIGNOFF) sim $(CONFIG) idle gain thd loop slew adaptive startup drift wake --corner ff_1v32_85 --at vdd=1.08 --samples 0 --out build/crossings
 
+# Every channel and block bench at the two outer corners, each corner in its own folder, with
+# the printed output kept beside it.
+CHANNEL_BENCHES := idle wake function gain thd noise loop offset drift startup slew adaptive
+OUTER_CORNERS := ss_1v08_m20 ff_1v32_85
+
+corners: build
+	@mkdir -p build/corners
+	@status=0; for corner in $(OUTER_CORNERS); do \
+		echo "$(SIGNOFF) sim $(CONFIG) $(CHANNEL_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out build/corners/$$corner"; \
+		$(SIGNOFF) sim $(CONFIG) $(CHANNEL_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out build/corners/$$corner \
+			> build/corners/$$corner.txt 2>&1 || status=1; \
+		cat build/corners/$$corner.txt; \
+	done; exit $$status
+
+# mismatch rows with 300 samples at their own corners
+mc: build
+	@mkdir -p build/mc
+	@echo "$(SIGNOFF) sim $(CONFIG) offset adaptive --samples 300 -j $(JOBS) --out build/mc/run"
+	@$(SIGNOFF) sim $(CONFIG) offset adaptive --samples 300 -j $(JOBS) --out build/mc/run > build/mc/mc.txt 2>&1; \
+		status=$$?; cat build/mc/mc.txt; exit $$status
+
+# 20 mV tone at its peak when settle falls, a listed case outside CI
+handover: build
+	@mkdir -p build/handover
+	@echo "$(SIGNOFF) sim benches/cases.toml handover --corner $(CORNER) --out build/handover/$(CORNER)"
+	@$(SIGNOFF) sim benches/cases.toml handover --corner $(CORNER) --out build/handover/$(CORNER) \
+		> build/handover/$(CORNER).txt 2>&1; status=$$?; cat build/handover/$(CORNER).txt; exit $$status
+
 characterise:
 	python3 doc/characterise.py
 
-corners mc model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 own-tests:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-test: build own-tests
+test: build own-tests layout-rules
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run signoff/piewake_ota.toml -j $(JOBS)

@@ -1,7 +1,8 @@
 * Hub clock, reset and wake request through kit buffers, 5 ns edges
-* enable rises at {enable_time}, off the clock's edges on purpose.
-.subckt hub_signals vdd_dig vss clk rst_n enable params: enable_time=10.3u
-vclock clock_level vss pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+* enable rises at {enable_time}, off the clock's edges on purpose. The clock stops after
+* {clock_cycles} cycles, or runs on when it is 0.
+.subckt hub_signals vdd_dig vss clk rst_n enable params: enable_time=10.3u clock_cycles=0
+vclock clock_level vss pulse(0 {vdd} 0.5u 5n 5n 495n 1u {clock_cycles})
 vreset reset_level vss pwl(0 0 2u 0 2.005u {vdd})
 vwake wake_level vss pwl(0 0 {enable_time} 0 {enable_time+5n} {vdd})
 rclock clock_level clock_in 1k

@@ -26,6 +26,21 @@ meas tran lowest min v(out) from=205u to=0.5
 meas tran out_end find v(out) at=0.5
 meas tran ref_end find v(ref) at=0.5
 meas tran in_end find v(in) at=0.5
+meas tran ref_level find v(ref) at=1.005m
+
+* dead channel
+let level_offset = level - ref_level
+let end_offset = out_end - ref_end
+print level_offset end_offset in_end
+if abs(level_offset) > 0.1
+  echo "void: out lies $&level_offset V from ref 1 ms after enable"
+  quit 1
+end
+if abs(end_offset) > 0.1
+  echo "void: out rests $&end_offset V from ref at the end"
+  quit 1
+end
+
 let above = highest - level
 let below = level - lowest
 let drift_mv = 1000 * below

@@ -53,6 +53,44 @@ def gain_db(times, output, source, frequency, start, cycles):
     return 20 * math.log10(harmonic(times, output, frequency, start, cycles) / harmonic(times, source, frequency, start, cycles))
 
 
+def tone_fit(times, values, frequency, start, cycles, harmonics=1, degree=3, points_per_cycle=400):
+    """Peak amplitudes of harmonics 1 to harmonics, and the baseline at start, over whole cycles from start.
+
+    The tone and a polynomial baseline are fitted together by least squares, so a decay or drift under
+    the tone (the level stored on Cin at hand-over, the drift after wake) stays out of the amplitudes.
+    """
+    points = cycles * points_per_cycle
+    samples = on_grid(times, values, start, start + cycles / frequency, points)
+    phase = 2 * math.pi * cycles * np.arange(points) / points
+    span = 2 * np.arange(points) / points - 1
+    columns = list(np.polynomial.legendre.legvander(span, degree).T)
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    basis = np.stack(columns, axis=1)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, samples, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("the tone and the baseline cannot be told apart in this window")
+    tones = coefficients[degree + 1:]
+    amplitudes = [math.hypot(tones[2 * k], tones[2 * k + 1]) for k in range(harmonics)]
+    baseline = float(np.polynomial.legendre.legval(-1.0, coefficients[:degree + 1]))
+    return amplitudes, baseline
+
+
+def fitted_gain_db(times, output, source, frequency, start, cycles):
+    (out_amplitude,), _ = tone_fit(times, output, frequency, start, cycles)
+    (source_amplitude,), _ = tone_fit(times, source, frequency, start, cycles)
+    if out_amplitude <= 0 or source_amplitude <= 0:
+        raise ValueError("a tone is missing from the window")
+    return 20 * math.log10(out_amplitude / source_amplitude)
+
+
+def fitted_thd_pct(times, values, frequency, start, cycles, harmonics=9):
+    amplitudes, _ = tone_fit(times, values, frequency, start, cycles, harmonics)
+    if amplitudes[0] <= 0:
+        raise ValueError("the fundamental is zero")
+    return 100 * math.sqrt(sum(a * a for a in amplitudes[1:])) / amplitudes[0]
+
+
 def settle_mv(times, values, start, final):
     """Largest distance from the level at final, over [start, final], in mV."""
     level = np.interp(final, times, values)
@@ -91,6 +129,14 @@ def noise_uvrms(frequency, output_density, gain, low, high):
     return 1e6 * math.sqrt(float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(grid))))
 
 
+def read_window(path):
+    """Start time and a whole number of cycles from a window file."""
+    words = Path(path).read_text().split()
+    if len(words) != 2 or float(words[1]) != int(float(words[1])) or float(words[1]) < 1:
+        raise ValueError(f"{path} holds {words}, not a start and a whole number of cycles")
+    return float(words[0]), int(float(words[1]))
+
+
 def main(argv):
     """post script: python3 benches/figures.py KIND, in the run's folder or with SIGNOFF_DIR set."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -108,17 +154,52 @@ def main(argv):
         print(f"settle_mv = {settle:.6g}")
         times, (tone,) = read_table(folder / "tone.txt", 1)
         print(f"tone_error_pct = {tone_error_pct(times, tone, 10e3, enable + 200e-6, enable + 1e-3):.6g}")
-    elif kind in ("function", "thd"):
-        start, cycles = (float(word) for word in (folder / "window.txt").read_text().split())
-        times, (output, source) = read_table(folder / f"{kind}.txt", 2)
+    elif kind == "function":
+        start, cycles = read_window(folder / "window.txt")
+        times, (output, source, reference) = read_table(folder / "function.txt", 3)
+        stop = start + cycles / 1e3
+        offset = float(np.mean(on_grid(times, output - reference, start, stop, 400 * cycles)))
+        print(f"rest_offset_v = {offset:.6g}")
+        if abs(offset) > 0.1:
+            sys.exit(f"void: out rests {offset:.3f} V from ref over the window")
+        print(f"gain_db = {fitted_gain_db(times, output, source, 1e3, start, cycles):.6g}")
+    elif kind == "thd":
+        start, cycles = read_window(folder / "window.txt")
+        times, (output, source) = read_table(folder / "thd.txt", 2)
         print(f"gain_db = {gain_db(times, output, source, 1e3, start, cycles):.6g}")
-        if kind == "thd":
-            print(f"thd_pct = {thd_pct(times, output, 1e3, start, cycles):.6g}")
+        print(f"thd_pct = {thd_pct(times, output, 1e3, start, cycles):.6g}")
+    elif kind == "handover":
+        release = float((folder / "release_time.txt").read_text().split()[-1])
+        times, (output, source, reference) = read_table(folder / "handover.txt", 3)
+        before = float(np.mean(on_grid(times, output, release - 10e-6, release, 100)))
+        ref = float(np.interp(release, times, reference))
+        # Start 20 us after release, once the audio loop has settled, and let the fit carry the
+        # stored level, which decays over milliseconds.
+        start = release + 20e-6
+        _, baseline = tone_fit(times, output, 1e3, start, 2)
+        window = on_grid(times, output, start, start + 2e-3, 800)
+        print(f"out_before_v = {before:.6g}")
+        print(f"ref_v = {ref:.6g}")
+        print(f"step_mv = {1000 * (baseline - before):.6g}")
+        print(f"out_high_v = {float(np.max(window)):.6g}")
+        print(f"out_low_v = {float(np.min(window)):.6g}")
+        print(f"gain_db = {fitted_gain_db(times, output, source, 1e3, start, 2):.6g}")
+        print(f"thd_pct = {fitted_thd_pct(times, output, 1e3, start, 2):.6g}")
     elif kind == "noise":
+        import noise_blocks
+
         frequency, (density, gain) = read_table(folder / "noise.txt", 2)
-        print(f"vn_in_uvrms = {noise_uvrms(frequency, density, gain, 20, 20e3):.6g}")
+        total = noise_uvrms(frequency, density, gain, 20, 20e3)
+        print(f"vn_in_uvrms = {total:.6g}")
+        groups, _ = noise_blocks.breakdown_file(folder / "noise_devices.raw", folder / "cells.spice", 20, 20e3)
+        for name, value in groups.items():
+            print(f"noise_{name}_uvrms = {value:.4g}")
+        root_sum = math.sqrt(sum(value ** 2 for value in groups.values()))
+        print(f"noise_blocks_rss_uvrms = {root_sum:.6g}")
+        if abs(root_sum / total - 1) > 0.01:
+            sys.exit(f"the blocks' root sum of squares {root_sum:.4g} uVrms disagrees with the total {total:.4g} uVrms")
     else:
-        sys.exit("usage: figures.py wake|function|thd|noise")
+        sys.exit("usage: figures.py wake|function|thd|handover|noise")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,10 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vdigital vdd_dig 0 {vdd}
-xhub vdd_dig 0 clk rst_n enable hub_signals enable_time=10.3u
+
+* The hub stops its clock after 250 cycles, well after ready, so the audio part of the run
+* takes long steps. Only the sequencer sees the clock, and it holds audio without one.
+xhub vdd_dig 0 clk rst_n enable hub_signals enable_time=10.3u clock_cycles=250
 
 * 0.24 Pa gives 3 mV peak open circuit
 vpressure pressure 0 dc 0 sin(0 0.24 1k 10.3u)
@@ -17,10 +20,13 @@ xchannel vdd 0 in out ref bias_en settle settle_n piewake_channel
 xload out 0 cap_cmim w=81.6u l=81.6u
 
 .control
-save v(out) v(voc) v(ready)
-tran 0.5u 2.42m 0 0.5u
+save v(out) v(voc) v(ref) v(ready)
+tran 0.5u 2.32m 0 0.5u
 meas tran ready_time when v(ready)=0.6 rise=1
-echo "0.4e-3 2" > window.txt
-wrdata function.txt v(out) v(voc)
+
+* Two cycles from 0.3 ms. The fit in figures.py removes the level stored on Cin at
+* hand-over and the drift after wake, which decay over milliseconds.
+echo "0.3e-3 2" > window.txt
+wrdata function.txt v(out) v(voc) v(ref)
 .endc
 .end

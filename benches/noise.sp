@@ -15,10 +15,15 @@ if abs(rest_offset) > 0.1
 end
 ac dec 50 20 20k
 let gainmag = mag(v(out)/v(voc))
-noise v(out) vpressure dec 50 20 20k
+noise v(out) vpressure dec 50 20 20k 1
 setplot noise1
 let gain = ac1.gainmag
 wrdata noise.txt onoise_spectrum gain
+
+* every device's spectrum, for the breakdown by block
+set filetype=ascii
+write noise_devices.raw
+
 setplot noise2
 print onoise_total
 .endc

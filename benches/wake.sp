@@ -11,7 +11,10 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vdigital vdd_dig 0 {vdd}
-xhub vdd_dig 0 clk rst_n enable hub_signals enable_time={enable_time}
+
+* The hub stops its clock after 250 cycles, after ready at the longest settle count (176), so
+* the rest of the run takes long steps. Only the sequencer sees the clock.
+xhub vdd_dig 0 clk rst_n enable hub_signals enable_time={enable_time} clock_cycles=250
 xsequencer vdd_dig 0 clk rst_n enable bias_en settle settle_n ready wake_sequencer_cosim settle_count={settle_count}
 
 * silent channel

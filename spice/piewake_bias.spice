@@ -14,12 +14,15 @@ XR1 source rfoot vss rppd w=0.5u l=215u b=0
 XM3 nbias pcore vdd vdd sg13_lv_pmos w=4u l=2u
 XM4 pcore pcore vdd vdd sg13_lv_pmos w=4u l=2u
 
-* buffer current-source bias
-* XM6 and its resistor are the buffer's source scaled by 1/3 in width, so the copy is 3x (about 4.6 uA)
-* The degeneration keeps the source's gm near a tenth of the follower's, with pbias above 0.25 V at ss_1v08_m20 for XM5.
-XM5 pbias nbias pfoot vss sg13_lv_nmos w=10u l=1u m=2
+* buffer current-source bias, off the core
+* pbias sets the follower's current, so a mirror of nbias would carry the core's flicker into
+* the signal path (29 uVrms at the input, signoff sim noise at tt_1v20_27). XR3 sets the diode
+* current from the supply instead: 1.6 uA at typical, 1.15 at ss_1v08_m20, 2.2 at ff_1v32_85.
+* XM6 and XR2 are the buffer's source scaled down by 1.35 in width.
 XM6 pbias pbias pdeg vdd sg13_lv_pmos w=8u l=4u
 XR2 vdd pdeg vss rppd w=0.5u l=435u b=0
+* wide for low flicker, 190 kohm
+XR3 pbias pfoot vss rppd w=1u l=748u b=0
 
 * pseudo-resistor replica
 * 1 nA per 1u/1u at typical; at ff_1v32_85 rbias sits near vss because the lv NMOS leaks more than the replica at zero gate voltage
@@ -39,9 +42,9 @@ XM14 pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XM15 nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XM16 rbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * power-down feet
-* XM2 and XM5 leak about 0.46 uA each at ff_1v32_85 with nbias at vss and their drains
-* clamped to vdd, so their sources are opened. Short switches leak only 2 nA/um there.
-* The drops are 0.3 mV under R1 and 0.3 mV under XM5 at ss_1v08_m20.
+* XM2 leaks about 0.46 uA at ff_1v32_85 with nbias at vss and its drain clamped to vdd, and
+* XR3 would draw from the clamped pbias, so both feet are opened. Short switches leak only
+* 2 nA/um there.
 XM17 rfoot en vss vss sg13_lv_nmos w=2u l=0.13u
 XM18 pfoot en vss vss sg13_lv_nmos w=5u l=0.13u
 

@@ -2,18 +2,22 @@
 .subckt piewake_buffer vdd vss in out pbias rbias
 
 * follower in its own n-well
-* 4 um2 of gate keeps Ig at 2.3 pA typical and 9.3 pA at ff_1v32_85, below the 12 pA drift line
-XMf vss in out out sg13_lv_pmos w=8u l=0.25u ng=2
+* 10 um2 at about 2 uA sits near the best trade of flicker against gate current in the
+* characterisation table. It gives 22 uVrms at the input (signoff sim noise at tt_1v20_27) with
+* 3.2 pA of gate current at typical and 12 pA at ff_1v32_85.
+XMf vss in out out sg13_lv_pmos w=10u l=1u ng=2
 
-* current source, 3x the bias diode XM6
-* about 4.6 uA; the 75 kohm degeneration brings the effective gm to about a tenth of the follower's
-XMcs out pbias degen vdd sg13_lv_pmos w=24u l=4u
-XRcs vdd degen vss rppd w=1.5u l=435u b=0
+* current source, 1.35x the bias diode XM6
+* 2.2 uA at typical, 1.5 at ss_1v08_m20, 2.9 at ff_1v32_85. The 165 kohm degeneration brings its
+* gm to about a tenth of the follower's.
+XMcs out pbias degen vdd sg13_lv_pmos w=10.8u l=4u
+XRcs vdd degen vss rppd w=0.675u l=435u b=0
 
 * gate pseudo-resistor
-* Two long elements in series halve the leakage at ff_1v32_85 and still sink several times Ig at ss_1v08_m20.
-XMr1 in rbias mid vss sg13_lv_nmos w=0.15u l=100u
-XMr2 mid rbias vss vss sg13_lv_nmos w=0.15u l=100u
+* Two long elements in series halve the leakage at ff_1v32_85. The width keeps the drop at in
+* near 8 mV at typical, because that drop builds up after wake and pulls out down.
+XMr1 in rbias mid vss sg13_lv_nmos w=0.3u l=100u
+XMr2 mid rbias vss vss sg13_lv_nmos w=0.3u l=100u
 
 * wire load
 Cdegen degen vss 2f

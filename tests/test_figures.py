@@ -39,6 +39,68 @@ class Harmonics(unittest.TestCase):
             figures.harmonic(self.times, self.output, 1e3, 2e-3, 2)
 
 
+class FittedTone(unittest.TestCase):
+    """A 1 kHz tone at a gain of ten riding on the slow transients after hand-over."""
+
+    def setUp(self):
+        self.times = uneven_times(2.5e-3, 25000)
+        self.phase = 2 * math.pi * 1e3 * self.times + 0.7
+        self.source = 0.003 * np.sin(self.phase)
+        self.tone = 0.6 - 0.03 * np.sin(self.phase)
+
+    def check_gain(self, baseline):
+        output = self.tone + baseline
+        fitted = figures.fitted_gain_db(self.times, output, self.source, 1e3, 0.3e-3, 2)
+        self.assertAlmostEqual(fitted, 20.0, delta=0.01)
+        return figures.gain_db(self.times, output, self.source, 1e3, 0.3e-3, 2)
+
+    def test_decaying_exponential_both_signs(self):
+        for sign in (1, -1):
+            plain = self.check_gain(sign * 0.04 * np.exp(-(self.times - 0.11e-3) / 2.2e-3))
+            # The plain projection misses by far more than the 0.1 dB the fit is held to.
+            self.assertGreater(abs(plain - 20.0), 0.3)
+
+    def test_ramp_both_signs(self):
+        for sign in (1, -1):
+            plain = self.check_gain(sign * 10.0 * self.times)
+            self.assertGreater(abs(plain - 20.0), 0.3)
+
+    def test_swapped_signals_give_minus_20_db(self):
+        output = self.tone + 0.04 * np.exp(-self.times / 2.2e-3)
+        self.assertAlmostEqual(figures.fitted_gain_db(self.times, self.source, output, 1e3, 0.3e-3, 2), -20.0, delta=0.01)
+
+    def test_baseline_at_start(self):
+        for sign in (1, -1):
+            drift = sign * 0.04 * np.exp(-self.times / 2.2e-3)
+            _, baseline = figures.tone_fit(self.times, self.tone + drift, 1e3, 0.3e-3, 2)
+            self.assertAlmostEqual(baseline, 0.6 + sign * 0.04 * math.exp(-0.3 / 2.2), delta=20e-6)
+
+    def test_thd_on_a_ramp(self):
+        # 0.3 mV and 0.4 mV on 30 mV give 0.5 mV, or 1.667%
+        output = self.tone + 0.0003 * np.sin(2 * self.phase) + 0.0004 * np.cos(3 * self.phase) - 10.0 * self.times
+        self.assertAlmostEqual(figures.fitted_thd_pct(self.times, output, 1e3, 0.3e-3, 2), 100 * 0.0005 / 0.03, delta=0.005)
+
+    def test_missing_tone_fails(self):
+        with self.assertRaises(ValueError):
+            figures.fitted_gain_db(self.times, self.tone, np.zeros_like(self.times), 1e3, 0.3e-3, 2)
+
+    def test_window_outside_run_fails(self):
+        with self.assertRaises(ValueError):
+            figures.tone_fit(self.times, self.tone, 1e3, 1e-3, 2)
+
+    def test_window_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "window.txt")
+            path.write_text("0.3e-3 2\n")
+            self.assertEqual(figures.read_window(path), (0.3e-3, 2))
+            for garbled in ("0.3e-3 1.5", "0.3e-3", "0.3e-3 x", "0.3e-3 0"):
+                path.write_text(garbled)
+                with self.assertRaises(ValueError):
+                    figures.read_window(path)
+            with self.assertRaises(OSError):
+                figures.read_window(Path(folder, "absent.txt"))
+
+
 class Wake(unittest.TestCase):
     def test_settle_of_exponential(self):
         times = uneven_times(1.1e-3, 20000)
