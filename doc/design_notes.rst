@@ -16,8 +16,78 @@ times. At ff_1v32_85 the gate element's own noise adds as much again. The OTA gi
 its input with the pair at 300u/1u. This is the first recorded attempt. The row stays open, and two
 more attempts with their analysis are due before it can be shown out of reach.
 
+Noise, second attempt
+---------------------
+
+The noise bench now prints the input-referred total of each block, from ngspice's per-device
+spectra referred to the open-circuit voltage at each frequency (``benches/noise_blocks.py``). On
+the first channel it gave, in uVrms at tt_1v20_27, ss_1v08_m20 and ff_1v32_85, 43.5, 38.8 and 89.2
+for the follower, 29.1, 28.6 and 48.8 for the bias block, 20.8, 13.4 and 62.0 for the gate element
+and 13.6, 14.0 and 23.1 for the OTA's loads and mirrors (``signoff sim noise`` at each corner). The
+bias block is not the follower's gate but its current: ``pbias`` mirrored the beta multiplier, so
+the flicker of XM3, XM4 and XM1 reached the follower's source as a current, which degeneration does
+not remove. The buffer's source is now set by its own degenerated diode fed from the supply through
+rppd, and the bias share fell to 1.4, 1.1 and 8.1 uVrms. The channel gave 50.8, 43.8 and 128.6
+uVrms. The gate element was not brought to 3e10 ohm at ff_1v32_85 (see the gate element note under
+Bias and buffer).
+
+Noise, third attempt
+--------------------
+
+The follower went from 8u/0.25u at 4.6 uA to 10u/1u at 2 uA, the best single shape of the
+lone-device runs, and its current source was scaled to match with a gm ratio of 0.12. The gate
+elements were widened from 0.15u to 0.3u to hold the drop at ``in`` near 8 mV at tt_1v20_27 against
+the larger gate current (3.2 pA against 2.3). The OTA's loads went to l=3u and its NMOS mirror to
+l=6u at the same W/L. With every change in place the bench gives, in uVrms:
+
+===================== =========== =========== ===========
+block                 tt_1v20_27  ss_1v08_m20 ff_1v32_85
+===================== =========== =========== ===========
+follower              22.1        19.6        37.9
+gate element          21.3        19.6        55.1
+buffer source         1.5         1.4         2.2
+bias                  1.8         1.3         7.4
+OTA input pair        4.8         4.0         25.5
+OTA loads and mirrors 8.6         9.0         12.0
+feedback stack        5.1         2.9         44.3
+divider and holds     3.9         3.6         10.4
+total                 32.9        29.8        86.0
+===================== =========== =========== ===========
+
+The follower now sits at the kit's floor of the lone device. The gate element is the other half
+of that floor, and at ff_1v32_85 its 2.6e8 ohm puts a pole near 120 Hz at ``in``, which multiplies
+every contributor below it on referral. A higher element resistance at ff_1v32_85 is the lever left
+there, and the analysis under the gate element note shows why it conflicts with the drift at
+``in``. The row stays unmet after three attempts.
+
 Bias and buffer
 ---------------
+
+Bias flicker through the pbias mirror
+   The buffer's current source copied the beta multiplier's current, so the core's flicker noise
+   reached the follower as a current (29 uVrms at the input at tt_1v20_27). Degeneration of the
+   source does not remove noise that arrives as a mirrored current. ``pbias`` now comes from a
+   degenerated diode fed from the supply through its own rppd.
+
+Gate element resistance against the drift at ``in``
+   A 0.15u/100u lv NMOS at zero Vgs conducts about 63 pA at 10 mV at ff_1v32_85 (scratch dc of the
+   lone element), and ``rbias`` cannot go below ground. Any element that carries the follower's
+   gate current (12 pA at ff_1v32_85) has a limited small-signal resistance: an exponential
+   element gives about nUt/Ig, near 4e9 ohm, and a linear one at 3e10 ohm drops 0.3 V. A PMOS
+   diode element carries 1 pA at 50 mV at ff_1v32_85 but needs about 0.3 V at ss_1v08_m20, past the
+   0.1 V line. The element's noise current is about 2qIg(1 + 2Ut/Vdrop), so reaching the 4qIg
+   floor needs a drop of about 3Ut, which moves ``out`` after wake by far more than the drift row
+   allows. The drop was kept small instead (8, 2.5 and 5 mV at the three corners) and the element
+   doubled in width. A replica of the follower feeding its own gate current into a diode that
+   biases the elements would set the drop near Ut ln 3 at every corner, but it still needs the
+   element's source raised about 0.1 V above ground to beat the lv NMOS leakage at 85 C. That is a
+   change of architecture and was not built.
+
+Follower 10/1 raising the drift from ``in``
+   The larger follower raised the gate current at tt_1v20_27 from 2.3 to 3.2 pA, and the fall of
+   ``out`` after wake grew from 8 to 20 mV (``drift`` at tt_1v20_27). The wider gate element brought
+   it back to 15.5 mV.
+
 
 Start-up device stuck on
    The first weak pull-up of the start-up branch (0.15u/20u) outran the NMOS that releases it, so the
@@ -132,6 +202,34 @@ Distortion of the pseudo-resistors
    Both pseudo-resistors hold their gates fixed while their terminals swing, so they conduct as the
    exponential of the swing and rectify. In the stack, the element next to ``out`` sees the whole
    200 mV output swing between its gate and source.
+
+Function figure inside the wake transients
+   The ``function`` bench took the 1 kHz component of two cycles from 0.4 ms, inside the decay of
+   the level stored on Cin at hand-over (about 2.2 ms at ff_1v32_85) and the drift after wake, and
+   read 20.43 dB at ff_1v32_85 where the ac gain is 19.88 dB. The tone and its harmonics are now
+   fitted together with a cubic baseline over two cycles from 0.3 ms. Function and gain then agree
+   within 0.04 dB at every corner (``signoff sim function`` and ``gain`` at each corner). One-cycle
+   windows scattered by 0.03 dB, so two cycles are kept.
+
+Long wake transients
+   The 1 MHz clock set the time step over the whole of ``function`` (17 minutes in CI) and ``wake``
+   (13 minutes). The hub clock now stops after 250 cycles, after ``ready`` even at the longest
+   settle count, because the sequencer holds audio without a clock. ``function`` takes about 70 s
+   and ``wake`` about 2 minutes (``signoff sim`` on 8 cores), and the function figure at ff_1v32_85
+   on the old window was unchanged at 20.43 dB.
+
+Static deflection of the microphone model
+   A tone that does not start from zero is taken by the operating point as a static pressure, and
+   the membrane deflects (3.9 mV at ``voc`` at ff_1v32_85 in the first hand-over deck), because the
+   vent sits across the back volume only. Benches that must place a tone's phase start it from zero
+   and delay ``enable`` instead.
+
+Idle and drift passing a dead channel
+   With the start-up fault planted, ``idle`` at tt_1v20_27 read 10.2 uA enabled and 0.005 uA powered
+   down, both inside their rows, with ``out`` at 0.21 V against ``ref`` at 0.72 V. ``idle`` now voids
+   its run when the bias core's diode carries under 0.2 uA (it carries 0.70, 0.50 and 1.00 uA at the
+   three corners) or ``out`` rests more than 0.1 V from ``ref``, and ``drift`` when ``out`` is more
+   than 0.1 V from ``ref`` at 1 ms or at the end. Under the fault both are voided.
 
 Two sequencers in one ngspice run
    The first ``wake`` bench had one sequencer for each of its two channels. Icarus runs once in a
