@@ -1,56 +1,63 @@
-* adaptive: OTA tail current with the inputs equal and fully switched, 10 pF load
+* Piewake OTA tail current with the inputs equal and fully switched, in the channel's feedback network
+.include ../spice/piewake_bias.spice
+.include ../spice/piewake_feedback.spice
+.include controls.spice
 
-* bias replica: one nbias unit fed from the supply through rppd (about 1 uA at tt)
-XRB vdd nbias vss rppd w=0.5u l=1700u b=0
-XMB nbias nbias vss vss sg13_lv_nmos w=10u l=1u
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vdigital vdd_dig 0 {vdd}
 
-* supplies
-Vdd vdd 0 {vdd}
-Vss vss 0 0
+* real bias and feedback network, audio configuration
+xcontrols vdd_dig 0 en settle settle_n static_controls settling=0
+xbias vdd 0 en pbias nbias rbias piewake_bias
+xfeedback vdd 0 bufout sum out ref settle settle_n en rbias piewake_feedback
+xota vdd 0 ref sum out nbias piewake_ota
+xload out 0 cap_cmim w=81.6u l=81.6u
 
-* inp at 0.6 of the supply from an rppd divider
-XRT vdd ref vss rppd w=0.5u l=46u b=0
-XRL ref vss vss rppd w=0.5u l=69u b=0
-XCR1 ref vss cap_cmim w=60u l=60u
+* bufout held at its rest level through about the buffer's output resistance
+vbuffer buffer_level 0 {0.5*vdd}
+xbuffer buffer_level bufout 0 rppd w=2u l=7.7u b=0
 
-* inn: equal, then 0.3 V below, then 0.3 V above, 100 ns edges through 10 kohm
-Vin src 0 PWL(0 {0.6*vdd} 20u {0.6*vdd} 20.1u {0.6*vdd-0.3} 40u {0.6*vdd-0.3} 40.1u {0.6*vdd+0.3} 60u {0.6*vdd+0.3})
-XRS src inn vss rppd w=0.5u l=19.2u b=0
-
-* load, 10 pF
-XCL1 out vss cap_cmim w=57.7u l=57.7u
-XCL2 out vss cap_cmim w=57.7u l=57.7u
-
-xota vdd vss ref inn out nbias piewake_ota
-
-* the tail node takes the tail device and both injectors
-.save v(xota.tail) v(ref) v(inn) @n.xota.xm5.nsg13_lv_nmos[ids] @n.xota.xn1i.nsg13_lv_nmos[ids] @n.xota.xn2i.nsg13_lv_nmos[ids]
-.tran 20n 60u
+* sum from ref: equal, then 0.3 V below, then 0.3 V above, 100 ns edges, through 10 kohm
+vin src ref pwl(0 0 20u 0 20.1u -0.3 40u -0.3 40.1u 0.3 60u 0.3)
+xsource src sum 0 rppd w=0.5u l=19.2u b=0
 
 .control
-run
-let itail = @n.xota.xm5.nsg13_lv_nmos[ids] + @n.xota.xn1i.nsg13_lv_nmos[ids] + @n.xota.xn2i.nsg13_lv_nmos[ids]
+save v(out) v(ref) v(sum) v(nbias) v(xota.tail) @n.xota.xm5.nsg13_lv_nmos[ids] @n.xota.xn1i.nsg13_lv_nmos[ids] @n.xota.xn2i.nsg13_lv_nmos[ids]
+op
+print v(nbias) v(sum) v(out) v(ref)
+if v(nbias) < 0.05
+  echo "void: nbias below 50 mV, bias dead"
+  quit 1
+end
 
+tran 20n 60u
+
+* the tail node takes the tail device and both injectors
+let itail = @n.xota.xm5.nsg13_lv_nmos[ids] + @n.xota.xn1i.nsg13_lv_nmos[ids] + @n.xota.xn2i.nsg13_lv_nmos[ids]
 meas tran i_idle avg itail from=15u to=20u
 meas tran i_full_1 avg itail from=35u to=40u
 meas tran i_full_2 avg itail from=55u to=60u
 meas tran tail_1 avg v(xota.tail) from=35u to=40u
 meas tran tail_2 avg v(xota.tail) from=55u to=60u
 
+* a tail that carries nothing, or that does not grow, makes A meaningless
+if (i_idle < 1e-7) | (min(i_full_1, i_full_2) < i_idle)
+  echo "void: tail current missing or not growing"
+  quit 1
+end
+
 * the worse polarity is the one with the larger full current
 let i_full = max(i_full_1, i_full_2)
 let a_gain = 1 - i_idle/i_full
 let i_idle_ua = i_idle*1e6
 let i_full_ua = i_full*1e6
+let a_sum_low = 1 - i_idle/i_full_1
+let a_sum_high = 1 - i_idle/i_full_2
 let tail_v = min(tail_1, tail_2)
-
-* a tail that carries nothing, or that does not grow, makes A meaningless
-if (i_idle < 1e-7) | (min(i_full_1, i_full_2) < i_idle)
-  echo "adaptive: tail current missing or not growing, run void"
-  quit 1
-end
-
 echo "a_gain = $&a_gain"
+echo "a_sum_low = $&a_sum_low"
+echo "a_sum_high = $&a_sum_high"
 echo "i_idle_ua = $&i_idle_ua"
 echo "i_full_ua = $&i_full_ua"
 echo "tail_v = $&tail_v"

@@ -1,41 +1,40 @@
-* slew: OTA in the inverting capacitive amplifier, large input steps, 10 pF load
+* Piewake OTA slew in the channel's feedback network, large input steps, 10 pF load
+.include ../spice/piewake_bias.spice
+.include ../spice/piewake_feedback.spice
+.include controls.spice
 
-* bias replica: one nbias unit fed from the supply through rppd (about 1 uA at tt)
-XRB vdd nbias vss rppd w=0.5u l=1700u b=0
-XMB nbias nbias vss vss sg13_lv_nmos w=10u l=1u
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vdigital vdd_dig 0 {vdd}
 
-* supplies
-Vdd vdd 0 {vdd}
-Vss vss 0 0
+* real bias and feedback network, audio configuration
+xcontrols vdd_dig 0 en settle settle_n static_controls settling=0
+xbias vdd 0 en pbias nbias rbias piewake_bias
+xfeedback vdd 0 bufout sum out ref settle settle_n en rbias piewake_feedback
+xota vdd 0 ref sum out nbias piewake_ota
+xload out 0 cap_cmim w=81.6u l=81.6u
 
-* ref at 0.6 of the supply, with its bypass
-XRT vdd ref vss rppd w=0.5u l=46u b=0
-XRL ref vss vss rppd w=0.5u l=69u b=0
-XCR1 ref vss cap_cmim w=60u l=60u
-XCR2 ref vss cap_cmim w=60u l=60u
+* input at bufout: steps of 0.12 V away from rest and back, 10 ns edges, through 1 kohm
+vin src 0 pwl(0 {0.5*vdd} 2u {0.5*vdd} 2.01u {0.5*vdd-0.12} 7u {0.5*vdd-0.12} 7.01u {0.5*vdd} 12u {0.5*vdd} 12.01u {0.5*vdd+0.12} 17u {0.5*vdd+0.12})
+xsource src bufout 0 rppd w=2u l=7.7u b=0
 
-* input: steps of 0.12 V away from rest and back, 10 ns edges, through 1 kohm
-Vin src 0 PWL(0 {0.5*vdd} 2u {0.5*vdd} 2.01u {0.5*vdd-0.12} 7u {0.5*vdd-0.12} 7.01u {0.5*vdd} 12u {0.5*vdd} 12.01u {0.5*vdd+0.12} 17u {0.5*vdd+0.12})
-XRS src bufout vss rppd w=2u l=7.7u b=0
-
-* Cin (11 pF) and Cf (1 pF)
-XCI1 bufout sum cap_cmim w=60u l=61u
-XCI2 bufout sum cap_cmim w=60u l=61u
-XCF out sum cap_cmim w=25.8u l=25.8u
-* DC path across Cf, about 10 Mohm (tau 10 us against edges under 1 us)
-XRF out sum vss rppd w=0.5u l=19200u b=0
-
-* load, 10 pF
-XCL1 out vss cap_cmim w=57.7u l=57.7u
-XCL2 out vss cap_cmim w=57.7u l=57.7u
-
-xota vdd vss ref sum out nbias piewake_ota
-
-.save v(out) v(ref) v(xota.tail)
-.tran 5n 17u
+.nodeset v(out)={0.6*vdd} v(sum)={0.6*vdd} v(ref)={0.6*vdd}
 
 .control
-run
+save v(out) v(ref) v(sum) v(nbias) v(xota.tail)
+op
+let rest_offset = v(out) - v(ref)
+print v(nbias) v(sum) v(out) v(ref) rest_offset
+if abs(rest_offset) > 0.1
+  echo "void: out rests more than 0.1 V from ref"
+  quit 1
+end
+if v(nbias) < 0.05
+  echo "void: nbias below 50 mV, bias dead"
+  quit 1
+end
+
+tran 5n 17u
 
 * rest before each step, and the far end of each step
 meas tran v_rest1 avg v(out) from=1.5u to=2u
@@ -49,9 +48,8 @@ let r70 = v_rest1 + 0.7*span_rise
 let f70 = v_low + 0.7*span_fall
 let f30 = v_low + 0.3*span_fall
 
-* a run whose output never left its rest level is void
 if (span_rise < 0.15) | (span_fall < 0.15)
-  echo "slew: output step too small, run void"
+  echo "void: output step too small"
   quit 1
 end
 

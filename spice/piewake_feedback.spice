@@ -52,9 +52,12 @@ xrefap gatea settle_n pgate vdd sg13_lv_pmos w=0.15u l=0.13u
 xrefbn gateb settle pgate vss sg13_lv_nmos w=0.15u l=0.13u
 xrefbp gateb settle_n pgate vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* fast-settle transmission gate across Cf, minimum size for small injection
-xsettlen sum settle out vss sg13_lv_nmos w=0.3u l=0.13u
-xsettlep sum settle_n out vdd sg13_lv_pmos w=0.3u l=0.13u
+* fast-settle transmission gate across Cf
+* Small for little injection. Its resistance with Cin also sets the fast-settle loop gain, and
+* at 0.3u the crossover reached 3.8 MHz at ff_1v32_85 with 54.6 degrees of margin, against
+* 56.9 at 0.2u (signoff sim loop).
+xsettlen sum settle out vss sg13_lv_nmos w=0.2u l=0.13u
+xsettlep sum settle_n out vdd sg13_lv_pmos w=0.2u l=0.13u
 
 * power-down short across Cf
 * With the bias off, gate-drain tunnelling of the wide input device lifts sum until the pair

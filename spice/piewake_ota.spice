@@ -2,37 +2,45 @@
 .subckt piewake_ota vdd vss inp inn out nbias
 
 * input pair
-* weak inversion, 300 um2 each for flicker; Ig 2 pA at tt and 10 pA at ff_1v32_85
+* weak inversion, 300 um2 each for flicker; Ig 1.5 pA at tt and 4.5 pA at ff_1v32_85
+* Ig grows with the tail current, because a lower diode node leaves less gate-drain
+* tunnelling to cancel the gate-source part. Five tail units gave 1.0 pA at tt and almost
+* none at ff_1v32_85 (op of the channel).
 * a shorter, wider device leaks less gate current for the same flicker, so L stays at 1u
 XM1 d1 inp tail vss sg13_lv_nmos w=300u l=1u ng=30
 XM2 d2 inn tail vss sg13_lv_nmos w=300u l=1u ng=30
 
-* tail, five nbias units
+* tail, seven nbias units
+* I5 is 7 uA at tt and 4.2 uA at ss_1v08_m20 from piewake_bias. Five units gave a rising
+* slew of 1.39 V/us at ss_1v08_m20 with the real bias (signoff sim slew).
 * The source sits on the power-down foot, at most about 1 mV above vss at full current.
-XM5 tail nbias foot vss sg13_lv_nmos w=50u l=1u ng=5
+XM5 tail nbias foot vss sg13_lv_nmos w=70u l=1u ng=7
 
 * diode loads
-* Short for a low Vsg, so that the input drains stay above the tail when inn is
-* kicked upward during the falling slew. At ff_1v32_85 on a 1.08 V supply l=4u left
-* d2 only 15 mV above the tail, XM2 went into triode and XM1 kept 5 of 11 uA, which
-* halved the falling slew (1.03 V/us, 2.17 at l=2u).
-XM3 d1 d1 vdd vdd sg13_lv_pmos w=20u l=2u ng=4
-XM4 d2 d2 vdd vdd sg13_lv_pmos w=20u l=2u ng=4
+* W/L stays at 10 for a low Vsg, so that the input drains stay above the tail when inn is
+* kicked upward during the falling slew. At ff_1v32_85 on a 1.08 V supply l=4u at W/L 5 left
+* d2 only 15 mV above the tail and halved the falling slew. l=3u rather than 2u for flicker
+* noise, 4.5 uVrms each at the input against 7.0 (per-device .noise at tt_1v20_27).
+XM3 d1 d1 vdd vdd sg13_lv_pmos w=30u l=3u ng=8
+XM4 d2 d2 vdd vdd sg13_lv_pmos w=30u l=3u ng=8
 
 * output mirrors, B = 2
-* L matches the diodes and sets the gain, 19.7 dB closed loop at ff_1v32_85
-XM6 out d1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XM7 h8 d2 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+* L matches the diodes, fingers as the diodes' for interdigitation. With l=3u the open-loop
+* gain is about 53 dB at every corner, against 52 dB at l=2u (loop bench, loop gain at 1 kHz).
+XM6 out d1 vdd vdd sg13_lv_pmos w=60u l=3u ng=16
+XM7 h8 d2 vdd vdd sg13_lv_pmos w=60u l=3u ng=16
 
 * cascoded NMOS mirror
 * wide cascodes, so that their Vgs moves little between idle and full current
+* Strong inversion, so their flicker noise at the input falls with L and not with W. l=6u
+* gives 2.5 uVrms each against 4.0 at l=4u (per-device .noise at tt_1v20_27).
 XMC8 h8 vc s8 vss sg13_lv_nmos w=20u l=1u ng=4
-XM8 s8 h8 vss vss sg13_lv_nmos w=8u l=4u ng=2
+XM8 s8 h8 vss vss sg13_lv_nmos w=12u l=6u ng=3
 XMC9 out vc s9 vss sg13_lv_nmos w=20u l=1u ng=4
-XM9 s9 h8 vss vss sg13_lv_nmos w=8u l=4u ng=2
+XM9 s9 h8 vss vss sg13_lv_nmos w=12u l=6u ng=3
 
 * cascode bias
-* 0.16 to 0.34 V across XM9 at idle over the corners; a fixed gate keeps the
+* 0.14 to 0.30 V across XM9 at idle over the corners; a fixed gate keeps the
 * mirror out of triode at the slewing current
 XMB0 pb nbias foot vss sg13_lv_nmos w=10u l=1u
 XPB0 pb pb vdd vdd sg13_lv_pmos w=2u l=4u
@@ -42,22 +50,23 @@ XMCB vc vc vss vss sg13_lv_nmos w=1u l=12u
 * subtractor, I1 above I2
 * XP1A copies I1/4. XN1X sinks 1.5 times I2/4, which keeps the injectors off
 * while the pair is balanced
-XP1A x1 d1 vdd vdd sg13_lv_pmos w=5u l=2u
-XN1X x1 h8 foot vss sg13_lv_nmos w=1.5u l=4u
+XP1A x1 d1 vdd vdd sg13_lv_pmos w=7.5u l=3u ng=2
+XN1X x1 h8 foot vss sg13_lv_nmos w=2.25u l=6u
 XN1D x1 x1 foot vss sg13_lv_nmos w=20u l=1u ng=5
-* injector ratio 2.8 on a quarter copy gives A = 0.7; wide for under 60 mV of Vdsat at full current
-XN1I tail x1 foot vss sg13_lv_nmos w=56u l=1u ng=14
+* Injector ratio 3 on a quarter copy, wide for under 60 mV of Vdsat at full current.
+* The injector's Vds follows the tail, so A reads 0.67 to 0.85 over corners and polarities
+* (signoff sim adaptive), around the nominal 0.75. Both sides are equal, because either side
+* has the highest A at some corner.
+XN1I tail x1 foot vss sg13_lv_nmos w=60u l=1u ng=15
 
 * subtractor, I2 above I1
-XP1B c1 d1 vdd vdd sg13_lv_pmos w=5u l=2u
+XP1B c1 d1 vdd vdd sg13_lv_pmos w=7.5u l=3u ng=2
 XN1C c1 c1 foot vss sg13_lv_nmos w=4u l=1u
-XP2A x2 d2 vdd vdd sg13_lv_pmos w=5u l=2u
+XP2A x2 d2 vdd vdd sg13_lv_pmos w=7.5u l=3u ng=2
 * XN2X sinks 1.5 times I1/4
 XN2X x2 c1 foot vss sg13_lv_nmos w=6u l=1u
 XN2D x2 x2 foot vss sg13_lv_nmos w=20u l=1u ng=5
-* Wider than XN1I, because this side injects less at full switching. At 56u it set the
-* falling slew at ss_1v08_m20 with l=4u loads (1.58 V/us, 1.72 at 64u).
-XN2I tail x2 foot vss sg13_lv_nmos w=64u l=1u ng=16
+XN2I tail x2 foot vss sg13_lv_nmos w=60u l=1u ng=15
 
 * power-down foot
 * With nbias at vss the tail and injectors still leak 0.1 to 0.2 uA per 10 um at ff_1v32_85,
