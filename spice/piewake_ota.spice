@@ -89,21 +89,4 @@ XPU runb leak vdd vdd sg13_lv_pmos w=2.5u l=1u
 XINVP run runb vdd vdd sg13_lv_pmos w=0.15u l=1u
 XINVN run runb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* wire loads
-Cw_d1 d1 vss 3f
-Cw_d2 d2 vss 3f
-Cw_tail tail vss 4f
-Cw_vc vc vss 2f
-Cw_pb pb vss 1f
-Cw_h8 h8 vss 2f
-Cw_s8 s8 vss 1f
-Cw_s9 s9 vss 1f
-Cw_x1 x1 vss 2f
-Cw_x2 x2 vss 2f
-Cw_c1 c1 vss 1f
-Cw_foot foot vss 4f
-Cw_runb runb vss 1f
-Cw_run run vss 2f
-Cw_leak leak vss 1f
-
 .ends
