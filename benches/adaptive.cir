@@ -1,6 +1,6 @@
 * Piewake OTA tail current with the inputs equal and fully switched, in the channel's feedback network
-.include ../spice/piewake_bias.spice
-.include ../spice/piewake_feedback.spice
+* benches/adaptive.py runs this deck after the run's header and netlist, with TAIL_SINKS replaced by
+* the currents of the OTA's devices between tail and foot, because the extracted OTA renumbers them.
 .include controls.spice
 
 vsupply supply 0 {vdd}
@@ -23,7 +23,7 @@ vin src ref pwl(0 0 20u 0 20.1u -0.3 40u -0.3 40.1u 0.3 60u 0.3)
 xsource src sum 0 rppd w=0.5u l=19.2u b=0
 
 .control
-save v(out) v(ref) v(sum) v(nbias) v(xota.tail) @n.xota.xm5.nsg13_lv_nmos[ids] @n.xota.xn1i.nsg13_lv_nmos[ids] @n.xota.xn2i.nsg13_lv_nmos[ids]
+save v(out) v(ref) v(sum) v(nbias) v(xota.tail) v(xota.foot) TAIL_PROBES
 op
 print v(nbias) v(sum) v(out) v(ref)
 if v(nbias) < 0.05
@@ -34,16 +34,18 @@ end
 tran 20n 60u
 
 * the tail node takes the tail device and both injectors
-let itail = @n.xota.xm5.nsg13_lv_nmos[ids] + @n.xota.xn1i.nsg13_lv_nmos[ids] + @n.xota.xn2i.nsg13_lv_nmos[ids]
+let itail = TAIL_SINKS
 meas tran i_idle avg itail from=15u to=20u
 meas tran i_full_1 avg itail from=35u to=40u
 meas tran i_full_2 avg itail from=55u to=60u
 meas tran tail_1 avg v(xota.tail) from=35u to=40u
 meas tran tail_2 avg v(xota.tail) from=55u to=60u
+let tail_above_foot = v(xota.tail) - v(xota.foot)
+meas tran tail_margin min tail_above_foot from=15u to=60u
 
 * a tail that carries nothing, or that does not grow, makes A meaningless
-if (i_idle < 1e-7) | (min(i_full_1, i_full_2) < i_idle)
-  echo "void: tail current missing or not growing"
+if (i_idle < 1e-7) | (min(i_full_1, i_full_2) < i_idle) | (tail_margin <= 0)
+  echo "void: tail current missing or not growing, or tail not above foot"
   quit 1
 end
 
