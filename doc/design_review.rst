@@ -97,3 +97,129 @@ fixed in the plan, or is kept open with its reason. No limit of the specificatio
      - Bench ``drift`` (the project's row wake_drift, 20 mV to 0.5 s with control edges in place of
        the sequencer) gives 22.5 mV at tt_1v20_27, 71.4 mV at ss_1v08_m20 and 7.3 mV at
        ff_1v32_85 (``signoff run``). Listed as open.
+
+Review of the first channel
+---------------------------
+
+The whole channel at typical was read again from its netlists, decks and waveforms, and each finding
+below names the bench that now covers it. Figures come from ``signoff sim`` of the named bench at
+each corner on the committed sources unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L1
+     - ``slew`` and ``adaptive`` biased the OTA from their own rppd and diode, which gave 5.1 uA of
+       idle tail at ss_1v08_m20 where ``piewake_bias`` gives 3.0 uA. With the real bias the rising
+       slew there was 1.39 V/us and A was 0.869, with no mismatch run on A.
+     - high
+     - Both benches take ``nbias`` from ``piewake_bias`` and run in the real feedback network. The tail
+       grew from five to seven nbias units and the two injectors were made equal. Rising slew at
+       ss_1v08_m20 is 1.77 V/us on the schematic and 1.70 on the extraction, and A is 0.852, 0.820
+       and 0.813 at the three corners. A has its own mismatch row.
+     - Benches ``slew`` (row ota_slew, also in the OTA's own configuration on its extraction) and
+       ``adaptive`` (rows adaptive_gain and adaptive_gain_mismatch, 30 samples at every corner).
+   * - L2
+     - ``function`` projected two cycles from 0.4 ms onto the tone, inside the decay of the level stored
+       at hand-over, and read 20.43 dB at ff_1v32_85 against an ac gain of 19.88 dB.
+     - high
+     - The tone is fitted together with a cubic baseline. Function and gain agree within 0.04 dB at
+       every corner.
+     - Known-answer tests of a tone on a decaying exponential and on a ramp in both signs; benches
+       ``function`` and ``gain`` at every corner.
+   * - L3
+     - ``idle`` and ``drift`` passed a channel whose bias never started (10.2 uA enabled, ``out`` at
+       0.21 V against ``ref`` at 0.72 V).
+     - medium
+     - ``idle`` voids its run below 0.2 uA in the bias core's diode or with ``out`` more than 0.1 V
+       from ``ref``, and ``drift`` when ``out`` is more than 0.1 V from ``ref`` at 1 ms or at the end.
+     - ``idle`` and ``drift`` at every corner, and both voided with the start-up fault applied to a
+       copy at tt_1v20_27.
+   * - L4
+     - The noise record named the follower alone. Per device, the bias block gave 28 uVrms through
+       the pbias mirror and the gate element's 2.6e8 ohm at ff_1v32_85 put a pole near 120 Hz at
+       ``in``.
+     - high
+     - The bench prints the total by block. The buffer's source no longer mirrors the core, the
+       follower is 10u/1u at 2 uA and the OTA's loads are longer. 32.9, 29.8 and 86.0 uVrms remain
+       after three attempts (design notes). The gate element still misses 3e10 ohm at ff_1v32_85,
+       for the reason given in the design notes.
+     - Bench ``noise`` with its breakdown at every corner; row noise stays in the pending list.
+   * - L5
+     - The drift at ss_1v08_m20 came from the stack's gate network. Its gates were dragged about
+       36 mV low after hand-over.
+     - high
+     - The pull on the gates was ngspice's default gmin of 1e-12 S on pA nodes. An input device drew
+       1.70 pA in the channel where the same device alone draws 0.41 pA, and 0.41 pA with gmin at
+       1e-16 S. The options now set gmin to 1e-15 S, and the drift at ss_1v08_m20 is 15.2 mV.
+       At tt_1v20_27 the drift is a real DC drop (1.46 pA of input gate current across 1.84e10 ohm
+       of stack), 30.8 mV, unmet after three recorded attempts.
+     - Bench ``drift`` (row wake_drift) at every corner.
+   * - L6
+     - The benches that start powered down reached their operating point at ss_1v08_m20 only through
+       ngspice's transient fallback.
+     - medium
+     - L6_FIX
+     - ``idle``, ``wake``, ``function`` and ``drift`` at ss_1v08_m20, with no transient fallback in
+       their logs.
+   * - L7
+     - CI took 19 minutes, mostly ``function`` (17) and ``wake`` (13).
+     - medium
+     - The hub clock stops after 250 cycles, once the sequencer is in audio. ``function`` takes about
+       70 s and ``wake`` about 2 minutes.
+     - The wall time of ``.ci/run``, given in each closing note.
+   * - L8
+     - A 20 mV tone at its peak at hand-over is stored on Cin (the R5 case).
+     - medium
+     - None within these blocks, as R5. The case is run and listed.
+     - ``make handover CORNER=...``: step at ``out`` of 195, 191 and 204 mV, THD after release 1.25,
+       2.87 and 2.55% at tt_1v20_27, ss_1v08_m20 and ff_1v32_85.
+
+Review of the buffer's bias change
+----------------------------------
+
+The change that feeds the buffer's source from its own diode, off the beta multiplier, was reviewed
+on its own after it was built, at the worst corners with the real loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - B1
+     - The follower's current now follows the supply through XR2 and XR3. A 1 kHz supply ripple
+       reaches ``bufout`` at 0.065 V/V against 0.043 before (ac of the supply from the audio operating
+       point at each corner). Referred to the input that is about -23.5 dB, against the 40 dB that
+       the supply rejection will need.
+     - high
+     - Open. It belongs to the supply rejection of the channel, where ``ref`` is the larger path
+       today (6.3 V/V at ``out``). The suggested fix is a filtered gate for the source, shorted during
+       fast settle.
+     - A supply-rejection bench at every corner, not built yet (listed in the pending list).
+   * - B2
+     - The larger follower leaks 4.3 pA into ``in`` at tt_1v20_27 (2.2 before), so the drop at
+       ``in`` rose from 4.7 to 8.1 mV and ``out`` dips 12 mV after wake against 5.5 before.
+     - medium
+     - Open, traded against noise (design notes).
+     - Bench ``drift`` at every corner, which also prints the level of ``in`` at its end.
+   * - B3
+     - The follower's comment gave its gate-source current only (3.2 and 12 pA). With the gate-drain
+       part it is 4.3 and 15 pA, above the 12 pA line at ff_1v32_85.
+     - low
+     - The comment gives the whole current. ``wake`` at ff_1v32_85 still settles within 4.1 mV.
+     - Bench ``wake`` at ff_1v32_85.
+   * - B4
+     - The source's gm is 0.12 of the follower's, against at most a tenth.
+     - low
+     - Kept, because its noise is 1.5 uVrms at the input at tt_1v20_27 and 2.2 at ff_1v32_85.
+     - Bench ``noise`` (group buffer_source).

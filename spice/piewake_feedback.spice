@@ -52,6 +52,16 @@ xrefap gatea settle_n pgate vdd sg13_lv_pmos w=0.15u l=0.13u
 xrefbn gateb settle pgate vss sg13_lv_nmos w=0.15u l=0.13u
 xrefbp gateb settle_n pgate vdd sg13_lv_pmos w=0.15u l=0.13u
 
+* gate hold in power-down
+* With ref at vss every device on the gates sits at zero bias, and ngspice found no operating
+* point at ss_1v08_m20. The gates are tied to pgate and pgate to vss while en is low. Short
+* devices, because a long lv NMOS leaks more (5.3 nA at l=1u against 0.4 nA at l=0.13u with
+* 0.65 V across, op of one device at ff_1v32_85). In audio the gates sit within 2 mV of pgate
+* (op of the enabled channel), so the two gate switches add almost no leakage there.
+xpdholda gatea en_n pgate vss sg13_lv_nmos w=0.15u l=0.13u
+xpdholdb gateb en_n pgate vss sg13_lv_nmos w=0.15u l=0.13u
+xpdpgate pgate en_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+
 * fast-settle transmission gate across Cf
 * Small for little injection. Its resistance with Cin also sets the fast-settle loop gain, and
 * at 0.3u the crossover reached 3.8 MHz at ff_1v32_85 with 54.6 degrees of margin, against
@@ -64,6 +74,12 @@ xsettlep sum settle_n out vdd sg13_lv_pmos w=0.2u l=0.13u
 * conducts through the leaking tail (17 uA at ff_1v32_85). Holding sum at out, which rests at
 * vss, keeps the pair off. Minimum size, because its leakage adds to the drift of sum.
 xpowerdown_short sum en_n out vss sg13_lv_nmos w=0.15u l=0.13u
+
+* power-down hold on bufout
+* Left to leakage, bufout rests at 72 mV in power-down at ss_1v08_m20 and the gate node at
+* 9.3 mV. That level decays for tens of ms after wake and gave 65 mV of drift (signoff sim
+* drift at ss_1v08_m20). Held at vss, bufout lets the gate node rest at vss at every corner.
+xpowerdown_bufout bufout en_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * reference divider, 0.6 of vdd
 * 48 k over 72 k gives 29 k Thevenin and 10 uA at 1.2 V. The switch sits at the top, so ref

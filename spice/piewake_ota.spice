@@ -76,6 +76,15 @@ XN2I tail x2 foot vss sg13_lv_nmos w=60u l=1u ng=15
 * against 12 nA/um at l=1u. 22 ohm at ss_1v08_m20, 18 ohm at ff_1v32_85.
 XSW foot run vss vss sg13_lv_nmos w=40u l=0.13u ng=4
 
+* power-down pull on the foot
+* With XSW open the foot, tail and subtractor nodes carry only fA at ss_1v08_m20, and ngspice
+* found no operating point for them. A weak pull holds the foot near vss in power-down. At
+* ff_1v32_85 the foot rises to 0.15 V, where the leakage matches the pull, and the channel draws
+* 0.55 uA powered down against 0.23 uA without the pull (signoff sim idle). 50u in all, split
+* in two so that each NMOS row grows by half.
+XPULL1 foot vdd pull vss sg13_lv_nmos w=0.15u l=25u
+XPULL2 pull vdd vss vss sg13_lv_nmos w=0.15u l=25u
+
 * nbias detector
 * nbias is only 90 mV at ff_1v32_85, where XDET carries just 7 times its off current. Its
 * pull-up is therefore 2.5 times the leakage of an off twin (XREF), which puts the threshold
