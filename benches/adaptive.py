@@ -5,31 +5,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+from netlist import subckt_mos
+
 TEMPLATE = Path(__file__).resolve().parent / "adaptive.cir"
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 def tail_sinks(netlist):
     """Instance names of the OTA's devices between tail and foot.
 
-    The extracted OTA renumbers its devices and draws some units with drain and source swapped,
-    so the sinks are found by their nets. PSP gives ids along its own channel direction, so the
-    sum needs no sign as long as tail stays above foot, which the deck checks.
+    Some extracted units are drawn with drain and source swapped. PSP gives ids along its own
+    channel direction, so the sum needs no sign as long as tail stays above foot, which the deck
+    checks.
     """
-    ports, inside, sinks = None, False, []
-    for line in netlist.splitlines():
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == "piewake_ota":
-            ports, inside = words[2:], True
-        elif inside and words[0] == ".ends":
-            break
-        elif inside and words[0].startswith("x") and len(words) > 5 and words[5] in MOS_MODELS:
-            if {words[1], words[3]} == {"tail", "foot"}:
-                sinks.append(words[0])
-    if ports is None:
-        raise ValueError("the netlist has no piewake_ota")
+    _, devices = subckt_mos(netlist, "piewake_ota")
+    sinks = [name for name, drain, _, source in devices if {drain, source} == {"tail", "foot"}]
     if not sinks:
         raise ValueError("piewake_ota has no device between tail and foot")
     return sinks

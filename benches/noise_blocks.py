@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from netlist import subckt_mos
+
 # Each device of the run lands in exactly one group, matched on its instance path.
 GROUPS = [
     ("follower", r"xchannel\.xbuffer\.xmf\."),
@@ -83,24 +85,11 @@ def device_spectra(names, values):
 
 
 def pair_devices(netlist):
-    """Instance names of the OTA's devices whose gate is its inp or inn port, from the run's netlist.
-
-    The extracted OTA renumbers its devices, so the input pair is found by its gates, not its names.
-    """
-    ports, pair, inside = None, set(), False
-    for line in netlist.splitlines():
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == "piewake_ota":
-            ports, inside = words[2:], True
-        elif inside and words[0] == ".ends":
-            break
-        elif inside and words[0][0] in "xm" and len(words) > 5 and len(ports) >= 4:
-            if words[2] in (ports[2], ports[3]):
-                pair.add(words[0])
-    if ports is None or len(pair) < 2:
-        raise ValueError(f"the netlist has no piewake_ota with an input pair ({len(pair)} devices on inp or inn)")
+    """Instance names of the OTA's devices whose gate is its inp or inn port."""
+    ports, devices = subckt_mos(netlist, "piewake_ota")
+    pair = {name for name, _, gate, _ in devices if len(ports) >= 4 and gate in (ports[2], ports[3])}
+    if len(pair) < 2:
+        raise ValueError(f"piewake_ota has no input pair ({len(pair)} devices on inp or inn)")
     return pair
 
 

@@ -38,7 +38,8 @@ The follower went from 8u/0.25u at 4.6 uA to 10u/1u at 2 uA, the best single sha
 lone-device runs, and its current source was scaled to match with a gm ratio of 0.12. The gate
 elements were widened from 0.15u to 0.3u to hold the drop at ``in`` near 8 mV at tt_1v20_27 against
 the larger gate current (3.2 pA against 2.3). The OTA's loads went to l=3u and its NMOS mirror to
-l=6u at the same W/L. With every change in place the bench gives, in uVrms:
+l=6u at the same W/L. With these changes the bench gave, in uVrms (``signoff sim noise`` at each
+corner, schematic OTA):
 
 ===================== =========== =========== ===========
 block                 tt_1v20_27  ss_1v08_m20 ff_1v32_85
@@ -54,7 +55,8 @@ divider and holds     3.9         3.6         10.4
 total                 32.9        29.8        86.0
 ===================== =========== =========== ===========
 
-The follower now sits at the kit's floor of the lone device. The gate element is the other half
+On the extracted OTA, with the power-down holds in place, the totals are 32.9, 29.9 and 85.7
+uVrms. The follower now sits at the kit's floor of the lone device. The gate element is the other half
 of that floor, and at ff_1v32_85 its 2.6e8 ohm puts a pole near 120 Hz at ``in``, which multiplies
 every contributor below it on referral. A higher element resistance at ff_1v32_85 is the lever left
 there, and the analysis under the gate element note shows why it conflicts with the drift at
@@ -181,8 +183,91 @@ Falling slew 1.03 V/us at fast and hot with a 1.08 V supply
 A parameter named ``LN``
    ``l={LN}`` clashed with ngspice's ``ln()`` function. Sizes are written as numbers.
 
+Rising slew 1.39 V/us at ss_1v08_m20 with the real bias
+   The old slew bench biased the OTA from an rppd of its own, 5.1 uA of tail at ss_1v08_m20 where
+   ``piewake_bias`` gives 3.0 uA. Fed from the real bias, the rising edge slewed at 1.39 V/us, and
+   the tail current also takes about 0.2 us to build up through the subtractor. The tail went from
+   five to seven nbias units and both injectors to 60u (ratio 3 on a quarter copy), which gives
+   1.77 V/us there (1.70 on the extraction, ``signoff sim slew``).
+
+Highest A moving between polarities
+   The injector's drain follows the tail, so its current rises with the tail voltage, and the two
+   polarities read A of 0.77 to 0.85 and 0.67 to 0.82 over the corners, each side the worst
+   somewhere. The injectors are now equal. The worst of 30 mismatch samples is 0.875 at tt_1v20_27.
+
+Input gate current growing with the tail
+   A larger tail lowers the diode nodes, which leaves less gate-drain tunnelling to cancel the
+   gate-source part, and the pair's net gate current rose from 1.0 to 1.46 pA at tt_1v20_27. Across
+   the feedback stack that lifts ``out`` by about 27 mV, which is what wake_drift misses by at
+   tt_1v20_27, and the output offset's 3 sigma rose from 25 to 32 mV. Wider loads (45u/3u) cut it
+   to 1.28 pA but pushed A to 0.856 and the fast-settle margin at ff_1v32_85 to 50 degrees.
+
+Adaptive bench on the extraction
+   The extracted OTA renumbers its devices and draws some units with drain and source swapped, so
+   the probes of XM5, XN1I and XN2I found nothing. The bench is now a command that finds the
+   devices between ``tail`` and ``foot`` in the run's netlist and probes each one. PSP gives ids in
+   its own channel direction, so the first sum that negated the swapped units read A of 0.73 where
+   the schematic gave 0.85. The currents are summed as given, and the deck voids the run if
+   ``tail`` ever falls below ``foot``.
+
 Feedback network and channel
 ----------------------------
+
+Default gmin on pA nodes
+   ngspice adds 1e-12 S across device junctions by default. In the wake transient at
+   ss_1v08_m20 the input device drew 1.70 pA where the same device alone, replaying the same
+   terminal voltages, drew 0.41 pA, and 0.41 pA again with gmin at 1e-16 S. The stack's gate nodes
+   saw the same false currents, which dragged ``gatea`` and ``gateb`` 36 mV low and gave 77 mV of
+   drift there. The options set gmin to 1e-15 S, and the drift at ss_1v08_m20 is 15 mV. No other
+   row moved.
+
+Drift at tt_1v20_27, three attempts
+   The output's rise after wake at tt_1v20_27 is the DC drop of the input gate current across the
+   stack, not a time constant. Meeting 20 mV needs the stack near 1e10 ohm at tt_1v20_27 while it
+   keeps about 2.2e9 ohm at ff_1v32_85 for THD. Scratch runs of 0.2 s (``drift`` shortened) gave:
+
+   ============================================= ===== ===== ===== ===========================
+   attempt                                       tt    ss    ff    outcome
+   ============================================= ===== ===== ===== ===========================
+   baseline                                      30.7  77.3  14.8  default gmin
+   stack's inner nodes equalised in fast settle  33.4  77.1        no effect
+   gates tied to pgate without bootstrap         26.2  54.7  19.3  THD op latches, rejected
+   holds four times stronger                     26.3  57.8  14.5  THD 1.69% at ff, rejected
+   ============================================= ===== ===== ===== ===========================
+
+   A stronger replica sink gave 23.3 mV at tt_1v20_27 but 1.05% THD at ff_1v32_85, and a stack of
+   six elements 25.5 mV. ``rbias`` collapses to 5 mV at ff_1v32_85, so every sink gated from it
+   moves about six times between tt and ff, where a tail unit moves 1.7 times. A stack bias mixed
+   from a tail unit would change the architecture and is left open. With gmin at 1e-15 S and the
+   power-down holds the row reads 29.1, 14.6 and 16.2 mV (``signoff sim drift`` at each corner).
+
+Powered-down start solved only by the transient fallback
+   At ss_1v08_m20 plain Newton, both gmin steppings and source stepping failed for every bench
+   that starts powered down, and ngspice fell back to a transient operating point. The OTA alone
+   in power-down failed the same way, and solved with its foot tied to ``vss``. Behind the open
+   foot switch the foot, tail and subtractor nodes carry fA there, and the stack's gates sit at
+   zero bias with ``ref`` at ``vss``. Diagnostic shunts showed the foot needs about 1e-8 S. A pull of
+   two 0.15u/25u NMOS in series with their gates at ``vdd`` now holds the foot (it rises to 0.15 V at
+   ff_1v32_85, where leakage matches it, and the power-down current there is 0.55 uA against 0.23),
+   and short switches hold the gates and ``pgate`` at ``vss`` in power-down. Pulls of l=5u, 20u and
+   100u gave 1.97, 0.90 and 0.42 uA at ff_1v32_85. Every powered-down bench now solves its
+   operating point at every corner.
+
+Pull on the foot gated from ``runb``
+   The first pull took its gate from the detector's ``runb``. At ss_1v08_m20 the detector's pull-up
+   carries only pA, so the pull's gate leakage dragged ``runb`` to 0.42 to 0.73 V, the inverter drew
+   124 nA and one solution had ``run`` high in power-down. Nothing may load ``runb``.
+
+A powered-down level at ``in`` that decays after wake
+   Once the powered-down state was solved, ``bufout`` rested at 72 mV through leakage at
+   ss_1v08_m20 and coupled ``in`` to 9.3 mV, and that level took tens of ms to decay after wake
+   (65 mV of drift). The transient fallback had left ``in`` near 0.15 mV and hidden it. ``bufout`` is
+   now held at ``vss`` in power-down.
+
+Hold on ``out`` breaking the loop bench
+   An NMOS from ``out`` to ``vss`` in power-down pushed the audio operating point of ``loop`` at
+   ss_1v08_m20 into a latched solution with ``out`` at ``vdd``. It was removed, and ``out`` and ``sum``
+   rest at 18 to 26 mV in power-down through the power-down short.
 
 Ground-referred ``ref`` in power-down lifted ``sum``
    With the divider's switch at the top, ``ref`` falls to ``vss`` in power-down, but gate-drain

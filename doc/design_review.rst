@@ -165,7 +165,12 @@ each corner on the committed sources unless another run is named.
      - The benches that start powered down reached their operating point at ss_1v08_m20 only through
        ngspice's transient fallback.
      - medium
-     - L6_FIX
+     - Two clusters rested on fA of leakage in power-down: the OTA's foot with the tail and the
+       subtractor (behind the open foot switch), and the stack's gates (``ref`` at ``vss``). A weak
+       pull of two 0.15u/25u NMOS gated from ``vdd`` holds the foot, and short switches hold the gates
+       and ``pgate`` at ``vss`` while ``en`` is low. The true powered-down state then showed ``bufout``
+       at 72 mV and ``in`` at 9.3 mV at ss_1v08_m20, which decayed for tens of ms after wake, so
+       ``bufout`` is held at ``vss`` too. Power-down current rose to 0.10, 0.003 and 0.55 uA.
      - ``idle``, ``wake``, ``function`` and ``drift`` at ss_1v08_m20, with no transient fallback in
        their logs.
    * - L7
