@@ -18,19 +18,20 @@ with the OTA extracted:
 row (bench)               limit        ss_rbcs_1v08_m20  ff_rwcs_1v32_85   ff_1v32_85 at
                                                                            1.08 V
 ========================= ============ ================= ================= ===============
-quiescent_current (idle)  120 uA       33.3              71.2              FF108_IQ
-power_down_current (idle) 2 uA         0.0033            0.548             FF108_IPD
-gain (gain)               19.5 to 20.5 20.17             20.08             FF108_GAIN
-thd (thd)                 1 %          0.309             0.522             FF108_THD
-ota_slew (slew)           1.5 V/us     2.16              3.45              FF108_SLEW
-loop_stability (loop)     45 deg       62.3              60.5              FF108_LOOP
-adaptive_gain (adaptive)  0.9          0.799             0.829             FF108_A
-bias_startup (startup)    50 us        0.267             0.161             FF108_START
-wake_drift (drift)        20 mV                                            FF108_DRIFT
-wake_settle (wake)        20 mV                                            FF108_SETTLE
-wake_tone (wake)          1 %                                              FF108_TONE
+quiescent_current (idle)  120 uA       33.3              71.2              70.1
+power_down_current (idle) 2 uA         0.0033            0.548             0.485
+gain (gain)               19.5 to 20.5 20.17             20.08             20.01
+thd (thd)                 1 %          0.309             0.522             0.562
+ota_slew (slew)           1.5 V/us     2.16              3.45              2.70
+loop_stability (loop)     45 deg       62.3              60.5              61.2
+adaptive_gain (adaptive)  0.9          0.799             0.829             0.757
+bias_startup (startup)    50 us        0.267             0.161             0.101
+wake_drift (drift)        20 mV                                            17.5
+wake_settle (wake)        20 mV                                            0.77
+wake_tone (wake)          1 %                                              0.023
 ========================= ============ ================= ================= ===============
 
-Every row held at both passive crossings, and every powered-down bench solved its operating point
-there. The fast and hot crossing at 1.08 V first gave 1.03 V/us of falling slew on an earlier OTA,
-which shortened its diode loads (see the design notes).
+Every row held at all three crossings, and every powered-down bench solved its operating point
+there (``signoff sim`` of each bench on the sources of this table's commit). The fast and hot
+crossing at 1.08 V first gave 1.03 V/us of falling slew on an earlier OTA, which led to shorter
+diode loads (see the design notes).

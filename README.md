@@ -53,16 +53,16 @@ reason, is in `signoff/pending`.
 | gain after a wake through the sequencer | 20.15 | 20.17 | 20.06 | dB | 19.5 to 20.5 | met |
 | phase margin, worse of audio and fast settle | 69.3 | 64.8 | 54.3 | deg | at least 45 | met |
 | subtractor gain A | 0.852 | 0.820 | 0.813 | | at most 0.9 | met |
-| subtractor gain A, worst of the mismatch samples (own row) | MC_TT | MC_SS | MC_FF | | at most 0.9 | met |
+| subtractor gain A, worst of the mismatch samples (own row) | 0.875 | 0.851 | 0.832 | | at most 0.9 | met |
 | bias start-up, worst of four cases | 0.201 | 0.287 | 0.145 | us | at most 50 | met |
 | output drift to 0.5 s (own row) | 29.1 | 14.6 | 16.2 | mV | at most 20 | unmet at tt |
-| output offset, 3 sigma (stretch) | OFFSET_TT | | | mV | within 30 | STRETCH_STATUS |
+| output offset, 3 sigma (stretch) | 28.8 | | | mV | within 30 | met |
 | sequencer bench mismatches | 0 | | | | at most 0 | met |
 | unknown outputs after reset | 0 | | | | at most 0 | met |
 
 Every figure comes from the transistors, with the OTA extracted and the other blocks as schematics.
-A blank cell is a row that the specification states at typical alone. The mismatch figures come from `make mc` (300
-samples). The 20 mV tone at its peak when `settle` falls (`make handover CORNER=...`) leaves a step of
+A blank cell is a row that the specification states at typical alone. The mismatch figures come
+from `make mc` (300 samples, recorded in `doc/mismatch.rst`), where CI runs 30. The 20 mV tone at its peak when `settle` falls (`make handover CORNER=...`) leaves a step of
 195, 191 and 204 mV at `out` after release and 1.25, 2.87 and 2.55% THD in the first cycles, because
 Cin stores the signal at hand-over. That limit is listed in the design review.
 
