@@ -57,8 +57,7 @@ fixed in the plan, or is kept open with its reason. No limit of the specificatio
      - medium
      - None within these blocks. The datasheet will state the limit, and a second release phase is
        left for later work.
-     - ``make wake`` at ss_1v08_m20 with a 20 mV tone at its peak at hand-over. Not run yet, listed
-       as open.
+     - ``make handover CORNER=ss_1v08_m20``, a 20 mV tone at its peak at hand-over (see L8).
    * - R6
      - The slew budget was taken at typical. At ss_1v08_m20 the tail node falls to about 96 mV at full
        switching and any loss of A takes slew below 1.5 V/us.
@@ -95,8 +94,8 @@ fixed in the plan, or is kept open with its reason. No limit of the specificatio
      - The case holds. The drift of both nodes must be budgeted to steady state, which asks for
        smaller DC drops across both pseudo-resistors at every corner. Not fixed yet.
      - Bench ``drift`` (the project's row wake_drift, 20 mV to 0.5 s with control edges in place of
-       the sequencer) gives 22.5 mV at tt_1v20_27, 71.4 mV at ss_1v08_m20 and 7.3 mV at
-       ff_1v32_85 (``signoff run``). Listed as open.
+       the sequencer) gives 29.1 mV at tt_1v20_27, 14.6 mV at ss_1v08_m20 and 16.2 mV at
+       ff_1v32_85 (``signoff sim drift``). Unmet at tt_1v20_27 and listed as open (see L5).
 
 Review of the first channel
 ---------------------------
