@@ -71,8 +71,10 @@ xsettlep sum settle_n out vdd sg13_lv_pmos w=0.2u l=0.13u
 
 * power-down short across Cf
 * With the bias off, gate-drain tunnelling of the wide input device lifts sum until the pair
-* conducts through the leaking tail (17 uA at ff_1v32_85). Holding sum at out, which rests at
-* vss, keeps the pair off. Minimum size, because its leakage adds to the drift of sum.
+* conducts through the leaking tail (17 uA at ff_1v32_85). Holding sum at out, which rests
+* within 30 mV of vss, keeps the pair off. Minimum size, because its leakage adds to the drift
+* of sum. out has no hold of its own, because one pushed the loop bench's operating point at
+* ss_1v08_m20 into a latched solution.
 xpowerdown_short sum en_n out vss sg13_lv_nmos w=0.15u l=0.13u
 
 * power-down hold on bufout

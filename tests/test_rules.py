@@ -1,5 +1,7 @@
 """Known layouts for the LU.b and wide-metal spacing measurements."""
 
+import contextlib
+import io
 import sys
 import tempfile
 import unittest
@@ -139,14 +141,17 @@ class Inputs(unittest.TestCase):
             path.write_bytes(b"this is not a stream file")
             with self.assertRaises(ValueError):
                 rules.measure(path)
-            self.assertEqual(rules.main([str(path)]), 2)
+            with contextlib.redirect_stderr(io.StringIO()):
+                self.assertEqual(rules.main([str(path)]), 2)
 
     def test_clean_layout_exits_zero_and_dirty_one(self):
         with tempfile.TemporaryDirectory() as folder:
             clean = write_gds(folder, nplus(0, 0, 2, 2) + ptap(5, 0, 6, 1), "clean.gds")
             dirty = write_gds(folder, nplus(0, 0, 2, 2), "dirty.gds")
-            self.assertEqual(rules.main([str(clean)]), 0)
-            self.assertEqual(rules.main([str(dirty)]), 1)
+            with contextlib.redirect_stdout(io.StringIO()) as printed:
+                self.assertEqual(rules.main([str(clean)]), 0)
+                self.assertEqual(rules.main([str(dirty)]), 1)
+            self.assertIn("fail LU.b: 1 places", printed.getvalue())
 
 
 if __name__ == "__main__":
