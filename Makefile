@@ -4,12 +4,14 @@ CONFIG := signoff/piewake.toml
 CORNER ?= tt_1v20_27
 JOBS ?= $(shell nproc)
 
-.PHONY: build test tt corners mc wake wake-counts crossings handover characterise layout layout-gds layout-rules model datasheet seq-bench rtl-build own-tests
+.PHONY: build test tt corners mc wake wake-counts crossings handover characterise layout layout-gds layout-rules model datasheet seq-bench seq-flow flow rtl-build own-tests
 
 build: rtl-build layout-gds
 
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk
+include model/model.mk
 
 tt: build
 	$(SIGNOFF) sim $(CONFIG) idle function gain thd noise loop slew adaptive startup --corner tt_1v20_27 --samples 0 --out build/tt
@@ -56,7 +58,7 @@ handover: build
 characterise:
 	python3 doc/characterise.py
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 own-tests:

@@ -9,23 +9,29 @@ vdigital vdd_dig 0 {vdd}
 
 * real bias and feedback network, audio configuration
 xcontrols vdd_dig 0 en settle settle_n static_controls settling=0
-xbias vdd 0 en pbias nbias rbias piewake_bias
-xfeedback vdd 0 bufout sum out ref settle settle_n en rbias piewake_feedback
-xota vdd 0 ref sum out nbias piewake_ota
+xbias vdd 0 en settle pbias nbias rbias piewake_bias
+xfeedback vdd 0 bufout sum out ref settle settle_n en rbias nbias piewake_feedback
+* inp from the divider level through the divider's 29 kohm
+* The pair switches fully only in fast settle, where the bypass holds ref on the divider. Left on
+* the ref filter alone, the fully switched pair drew nA from ref and pulled it 0.15 V down within
+* 5 us at ss_1v08_m20.
+xota vdd 0 inp sum out nbias piewake_ota
+xinp_source level inp 0 rppd w=1u l=115u b=0
 xload out 0 cap_cmim w=81.6u l=81.6u
 
 * bufout held at its rest level through about the buffer's output resistance
 vbuffer buffer_level 0 {0.5*vdd}
 xbuffer buffer_level bufout 0 rppd w=2u l=7.7u b=0
 
-* sum from ref: equal, then 0.3 V below, then 0.3 V above, 100 ns edges, through 10 kohm
-vin src ref pwl(0 0 20u 0 20.1u -0.3 40u -0.3 40.1u 0.3 60u 0.3)
+* sum from the same level: equal, then 0.3 V below, then 0.3 V above, 100 ns edges, through 10 kohm
+vlevel level 0 {0.6*vdd}
+vin src level pwl(0 0 20u 0 20.1u -0.3 40u -0.3 40.1u 0.3 60u 0.3)
 xsource src sum 0 rppd w=0.5u l=19.2u b=0
 
 .control
-save v(out) v(ref) v(sum) v(nbias) v(xota.tail) v(xota.foot) TAIL_PROBES
+save v(out) v(inp) v(sum) v(nbias) v(xota.tail) v(xota.foot) TAIL_PROBES
 op
-print v(nbias) v(sum) v(out) v(ref)
+print v(nbias) v(sum) v(out) v(inp)
 if v(nbias) < 0.05
   echo "void: nbias below 50 mV, bias dead"
   quit 1

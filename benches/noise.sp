@@ -13,6 +13,12 @@ if abs(rest_offset) > 0.1
   echo "void: out rests more than 0.1 V from ref"
   quit 1
 end
+* ref rests on its filter alone, and a false op leaves it near vss with out beside it
+let ref_offset = v(ref) - 0.6*v(vdd)
+if abs(ref_offset) > 0.05
+  echo "void: ref more than 50 mV from 0.6 of the supply"
+  quit 1
+end
 ac dec 50 20 20k
 let gainmag = mag(v(out)/v(voc))
 noise v(out) vpressure dec 50 20 20k 1

@@ -9,8 +9,8 @@ vdigital vdd_dig 0 {vdd}
 
 * real bias and feedback network, audio configuration
 xcontrols vdd_dig 0 en settle settle_n static_controls settling=0
-xbias vdd 0 en pbias nbias rbias piewake_bias
-xfeedback vdd 0 bufout sum out ref settle settle_n en rbias piewake_feedback
+xbias vdd 0 en settle pbias nbias rbias piewake_bias
+xfeedback vdd 0 bufout sum out ref settle settle_n en rbias nbias piewake_feedback
 xota vdd 0 ref sum out nbias piewake_ota
 xload out 0 cap_cmim w=81.6u l=81.6u
 
@@ -21,7 +21,7 @@ xsource src bufout 0 rppd w=2u l=7.7u b=0
 .nodeset v(out)={0.6*vdd} v(sum)={0.6*vdd} v(ref)={0.6*vdd}
 
 .control
-save v(out) v(ref) v(sum) v(nbias) v(xota.tail)
+save v(out) v(ref) v(sum) v(nbias) v(xota.tail) v(vdd)
 op
 let rest_offset = v(out) - v(ref)
 print v(nbias) v(sum) v(out) v(ref) rest_offset
@@ -31,6 +31,12 @@ if abs(rest_offset) > 0.1
 end
 if v(nbias) < 0.05
   echo "void: nbias below 50 mV, bias dead"
+  quit 1
+end
+* ref rests on its filter alone, and a false op leaves it near vss with out beside it
+let ref_offset = v(ref) - 0.6*v(vdd)
+if abs(ref_offset) > 0.05
+  echo "void: ref more than 50 mV from 0.6 of the supply"
   quit 1
 end
 

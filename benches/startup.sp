@@ -7,7 +7,8 @@ startup: bias start-up from the zero state, four cases against a forced-on opera
 Rsupply vsupply vdd 10
 Ren en_drive en 1k
 Vbias vdd vdd_bias 0
-xbias vdd_bias 0 en pbias nbias rbias piewake_bias
+* settle rises with en, as the sequencer raises bias_en and settle on one edge
+xbias vdd_bias 0 en en pbias nbias rbias piewake_bias
 
 * next stages on nbias
 xtail load nbias 0 0 sg13_lv_nmos w=10u l=1u ng=5

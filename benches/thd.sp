@@ -12,6 +12,12 @@ if abs(rest_offset) > 0.1
   echo "void: out rests more than 0.1 V from ref"
   quit 1
 end
+* ref rests on its filter alone, and a false op leaves it near vss with out beside it
+let ref_offset = v(ref) - 0.6*v(vdd)
+if abs(ref_offset) > 0.05
+  echo "void: ref more than 50 mV from 0.6 of the supply"
+  quit 1
+end
 tran 1u 10m 0 1u
 meas tran out_peak max v(out) from=8m to=10m
 meas tran out_trough min v(out) from=8m to=10m

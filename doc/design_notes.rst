@@ -210,6 +210,75 @@ Adaptive bench on the extraction
    the schematic gave 0.85. The currents are summed as given, and the deck voids the run if
    ``tail`` ever falls below ``foot``.
 
+Supply rejection
+----------------
+
+The first channel passed 6.3 V/V of analog supply ripple to ``out`` at 1 kHz, about 4 dB of
+rejection referred to the open-circuit voltage (``signoff sim psr`` at tt_1v20_27). Two paths made it.
+``ref`` followed 0.6 of the supply and the amplifier gave it its noise gain of 11.5, and the
+follower's current followed the supply through its rppd-fed diode, which put 0.065 V/V on
+``bufout`` for Cin/Cf to multiply. The project's row asks for 40 dB at every corner. The steps
+below are in dB at tt_1v20_27, ss_1v08_m20 and ff_1v32_85 (the first two from scratch decks built
+from the ``psr`` bench's run folder, the last two from ``signoff sim psr`` at each corner).
+
+==================================================================== ===== ===== ===== =====================================
+step                                                                 tt    ss    ff    outcome
+==================================================================== ===== ===== ===== =====================================
+``ref`` behind two 0.15u/45u elements gated from ``pgate``, 10 pF    24.3   --    24.2 op at ss fell to ``ref`` near vss
+and the follower's diode fed by a degenerated NMOS gated by ``ref``  37.0  38.1  34.7  sink at the edge of saturation
+``ref`` 0.15u/60u into 30 pF, ``pbias`` filtered to vdd, small XMcs  40.6  41.5  39.2  missed at ff
+and 0.25 pF from vdd to ``ref``                                      56.2  54.9  52.6  committed
+==================================================================== ===== ===== ===== =====================================
+
+After the two filters the miss at ff_1v32_85 first looked like the OTA's own rejection, because
+an ideal quiet OTA input made it worse (35.4 dB). It is the input pair's gate-drain overlap instead.
+Each input device has 0.145 pF to its diode node, which follows the supply at 0.98 V/V. The charge
+reaches ``out`` through Cf from ``sum`` (-0.18 V/V) and through the noise gain from ``ref``, where
+30 pF leaves 6.3 mV/V (+0.07 V/V), so the two halves do not cancel. The OTA's differential input
+adds +0.014 and the buffer -0.016. A 0.25 pF cap_cmim from vdd to ``ref`` adds the missing charge at
+``ref``. It moves noise and drift by less than 0.1%. 11.5u and 15u plates gave 48.3 and 50.9 dB at
+ff_1v32_85, and ff at 1.08 V gives 50.8 dB. The MIM capacitors fall to 0.9 of nominal in the fast
+cap corner while the overlap does not, so ff is the corner with the least margin.
+
+The next limit is the buffer's source (``bufout`` at 4e-3 V/V at ff_1v32_85), because the ``pbias``
+filter's corner lies at 26 to 57 Hz over the corners.
+
+The filters cost noise and area. Input-referred, the ``ref`` element gives 4.0, 2.3 and 20.7 uVrms at
+tt, ss and ff, the ``pbias`` element 2.0, 1.7 and 5.0, and the smaller source 3.7, 3.5 and 6.4
+against 1.5, 1.4 and 2.2 before (per-device ``.noise``). The ``ref`` element exceeds its 4 uVrms
+share at ff_1v32_85 because the signal gain has fallen to 0.55 at 20 Hz there. The channel totals are
+33.2, 30.0 and 86.6 uVrms against 32.9, 29.9 and 85.7. The 40 pF of new cap_cmim take 26,900 um2,
+which doubles the channel's MIM area. It can be placed over the devices.
+
+Gate current of the follower's source through the filter
+   The old source (10.8u/4u, bulk at vdd) drew 47 pA of gate current at tt_1v20_27, mostly to its
+   bulk with 0.9 V across the oxide. Through a filter of 1e9 ohm that is a drop of 47 mV, and the
+   degenerated source moves about 3% of its current for every mV. The source is now 4u/1u in its
+   own well on its source, and the filter's drop is 2.3 mV at tt_1v20_27 and 5.2 mV at ff_1v32_85.
+
+Degenerated sink under ``pbias`` at 1.08 V
+   Feeding the follower's diode from a sink gated by the filtered ``ref`` gives a quiet current,
+   but the sink's source sits at ``ref`` minus its Vgs (0.25 to 0.45 V) and its drain at ``pbias``
+   (0.42 to 0.62 V once the degeneration was halved). The sink ran at the edge of saturation, its
+   current moved 10 to 20% per volt of supply, and its gate leaked 2 to 10 pA into ``ref``. Longer
+   sinks fell into triode. A cascode has no room at ss_1v08_m20.
+
+Operating points with a filtered ``ref``
+   ``ref`` now rests on its filter, which carries pA. With abstol at 1e-12 A, one scratch circuit
+   at ss_1v08_m20 converged with ``ref`` at 5 mV, where nothing drains it. abstol at 1e-15 A fixed
+   that case but made plain Newton fail on the loop bench at tt_1v20_27, which then started from a
+   transient fallback with ``ref`` at 53 mV. With the committed sizes every bench solves its
+   operating point at the default abstol, at every corner.
+
+A fully switched pair draining ``ref``
+   The adaptive bench holds ``sum`` away from ``ref`` with the OTA open. The pair then draws nA of
+   gate current, and ``ref`` on its filter fell 0.15 V within 5 us at ss_1v08_m20, so A read 0.904.
+   In the channel the pair switches fully only in fast settle, where the bypass holds ``ref`` on the
+   divider. The bench now feeds ``inp`` from the divider's level through 29 kohm, and A reads 0.852,
+   0.820 and 0.813 as before. The same mechanism means that an overload which rails ``out`` in audio
+   can pull ``ref`` down, and ``ref`` then recovers only through its filter, which carries pA, or
+   at the next wake. No overload case has been simulated yet.
+
 Feedback network and channel
 ----------------------------
 

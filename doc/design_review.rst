@@ -206,10 +206,9 @@ on its own after it was built, at the worst corners with the real loads.
        point at each corner). Referred to the input that is about -23.5 dB, against the 40 dB that
        the supply rejection will need.
      - high
-     - Open. It belongs to the supply rejection of the channel, where ``ref`` is the larger path
-       today (6.3 V/V at ``out``). The suggested fix is a filtered gate for the source, shorted during
-       fast settle.
-     - A supply-rejection bench at every corner, not built yet (listed in the pending list).
+     - Closed by the supply filters (next table). ``pbias`` is now filtered to vdd and shorted in fast
+       settle, and ``bufout`` carries 2.7e-3, 2.4e-3 and 4.0e-3 V/V at tt, ss and ff.
+     - Bench ``psr`` (row supply_rejection) at every corner.
    * - B2
      - The larger follower leaks 4.3 pA into ``in`` at tt_1v20_27 (2.2 before), so the drop at
        ``in`` rose from 4.7 to 8.1 mV and ``out`` dips 12 mV after wake against 5.5 before.
@@ -227,3 +226,72 @@ on its own after it was built, at the worst corners with the real loads.
      - low
      - Kept, because its noise is 1.5 uVrms at the input at tt_1v20_27 and 2.2 at ff_1v32_85.
      - Bench ``noise`` (group buffer_source).
+
+Review of the supply filters
+----------------------------
+
+Finding L9 of the first channel's review (the supply reaching ``out`` through ``ref``, about 4 dB of
+rejection at tt_1v20_27) was mended by filtering ``ref`` and ``pbias`` below the audio band, each
+with a bypass in fast settle. The change was reviewed on its own once built, with the real blocks
+at every corner and at the ff crossing on a 1.08 V supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - P1
+     - Rejection at 1 kHz was 40.6, 41.5 and 39.2 dB at tt, ss and ff, and 39.0 dB at ff on 1.08 V.
+       The input pair's gate-drain overlap injects the diode nodes' ripple into both inputs, and the
+       two halves reach ``out`` with different weights (Cf at ``sum``, 30 pF at ``ref``).
+     - high
+     - 0.25 pF cap_cmim from vdd to ``ref`` balances the charge: 56.2, 54.9 and 52.6 dB, 50.8 at ff on
+       1.08 V. Noise and drift moved by less than 0.1%.
+     - Bench ``psr`` (row supply_rejection, at least 40 dB) at every corner.
+   * - P2
+     - With abstol at 1e-15 A, the OTA's schematic at ss_1v08_m20 reached an operating point through
+       the transient fallback with ``ref`` at 3.8 mV and ``out`` beside it. The 0.1 V check on
+       ``out`` against ``ref`` passed it, and gain read -48 dB. A transient from that state brings
+       ``ref`` back within 3 s, so it is no latch.
+     - medium
+     - abstol stays at its default, where every bench solves directly at every corner. Every bench
+       that starts from an audio op also voids a run whose ``ref`` is more than 50 mV from 0.6 of the
+       supply (a good op is within 14 mV).
+     - Benches ``gain``, ``psr``, ``noise``, ``thd``, ``loop``, ``offset`` and ``slew``.
+   * - P3
+     - ``offset`` measured from ``ref``, which now sits 4 to 8 mV under the divider's tap. The
+       stretch row read 31.0 mV at 3 sigma against 29.9 before.
+     - low
+     - ``offset`` measures from the divider's tap ``divref``, as the row states.
+     - Bench ``offset`` (stretch row output_offset, 30 samples).
+   * - P4
+     - Comments gave filter corners and times that the runs do not show (``pbias`` corner 26 to
+       57 Hz, not below 10 Hz; the bypass takes 63 us to bring ``ref`` within 0.4 mV at ss_1v08_m20,
+       not 1 us).
+     - low
+     - Comments corrected. The shortest settle count still leaves ``ref`` set (wake at ss_1v08_m20
+       with 64 counts settles within 1.5 mV).
+     - Benches ``wake`` and ``wake-counts``.
+   * - P5
+     - The new elements and the smaller source add noise, 20.7 uVrms from the ``ref`` element at
+       ff_1v32_85, where the signal gain at 20 Hz has fallen to 0.55.
+     - low
+     - Recorded with the noise notes. The noise row was already unmet; totals are 33.2, 30.0 and
+       86.6 uVrms against 32.9, 29.9 and 85.7.
+     - Bench ``noise`` (per-block breakdown).
+   * - P6
+     - The filters add 40 pF of cap_cmim, 26,900 um2, which doubles the channel's MIM area.
+     - low
+     - None. MIM sits on the top metals and can be placed over the devices.
+     - Area taken from the plate sizes.
+   * - P7
+     - ``wake_drift`` at tt_1v20_27 stays unmet (23.5 mV, 29.1 before). The dip of 22 mV at 14 ms is
+       ``bufout`` rising with the gate node, the later rise is the stack's DC drop, and ``ref``
+       falls 6 mV with a time constant of 0.14 s, which lowers that rise.
+     - none new
+     - Stays in the pending list with its three attempts.
+     - Bench ``drift`` at every corner.

@@ -1,5 +1,5 @@
 * piewake_bias: beta multiplier with start-up and power-down
-.subckt piewake_bias vdd vss en pbias nbias rbias
+.subckt piewake_bias vdd vss en settle pbias nbias rbias
 
 * enable inverter
 XMenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -18,11 +18,25 @@ XM4 pcore pcore vdd vdd sg13_lv_pmos w=4u l=2u
 * pbias sets the follower's current, so a mirror of nbias would carry the core's flicker into
 * the signal path (29 uVrms at the input, signoff sim noise at tt_1v20_27). XR3 sets the diode
 * current from the supply instead: 1.6 uA at typical, 1.15 at ss_1v08_m20, 2.2 at ff_1v32_85.
-* XM6 and XR2 are the buffer's source scaled down by 1.35 in width.
-XM6 pbias pbias pdeg vdd sg13_lv_pmos w=8u l=4u
+XM6 praw praw pdeg vdd sg13_lv_pmos w=8u l=4u
 XR2 vdd pdeg vss rppd w=0.5u l=435u b=0
 * wide for low flicker, 190 kohm
-XR3 pbias pfoot vss rppd w=1u l=748u b=0
+XR3 praw pfoot vss rppd w=1u l=748u b=0
+
+* pbias filter, 26 to 57 Hz over the corners
+* The diode current follows the supply, which put 0.065 V/V of ripple on the buffer's output.
+* pbias is held to vdd by 10 pF through a long element, so the source's gate-source voltage
+* stays put in the audio band. The element is an NMOS one replica drop below its gate, fed by a
+* 1/800 copy of the diode current, so its resistance tracks that current over the corners.
+XMfeed qgate praw pdeg vdd sg13_lv_pmos w=0.15u l=48u
+XMqrep qgate qgate praw vss sg13_lv_nmos w=2u l=1u
+XMfilter praw qgate pbias vss sg13_lv_nmos w=0.15u l=200u
+XCfilter1 pbias vdd cap_cmim w=58u l=58u
+XCfilter2 pbias vdd cap_cmim w=58u l=58u
+
+* filter bypass in fast settle, and in power-down so that pbias follows the clamp
+XMfsettle praw settle pbias vss sg13_lv_nmos w=0.15u l=0.13u
+XMfpd pbias en praw vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * pseudo-resistor replica
 * 1 nA per 1u/1u at typical; at ff_1v32_85 rbias sits near vss because the lv NMOS leaks more than the replica at zero gate voltage
@@ -38,7 +52,7 @@ XM12 pcore start vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * power-down clamps
 XM13 pcore en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XM14 pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XM14 praw en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XM15 nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XM16 rbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * power-down feet
@@ -53,6 +67,8 @@ Cenb enb vss 2f
 Cpcore pcore vss 3f
 Csource source vss 3f
 Cpdeg pdeg vss 3f
+Cpraw praw vss 3f
+Cqgate qgate vss 1f
 Cstart start vss 2f
 Crfoot rfoot vss 1f
 Cpfoot pfoot vss 1f

@@ -1,9 +1,9 @@
 * Piewake channel
 .subckt piewake_channel vdd vss in out ref en settle settle_n
 
-xbias vdd vss en pbias nbias rbias piewake_bias
+xbias vdd vss en settle pbias nbias rbias piewake_bias
 xbuffer vdd vss in bufout pbias rbias piewake_buffer
-xfeedback vdd vss bufout sum out ref settle settle_n en rbias piewake_feedback
+xfeedback vdd vss bufout sum out ref settle settle_n en rbias nbias piewake_feedback
 xota vdd vss ref sum out nbias piewake_ota
 
 * wire loads between blocks

@@ -1,5 +1,5 @@
 * Piewake capacitive feedback network
-.subckt piewake_feedback vdd vss bufout sum out ref settle settle_n en rbias
+.subckt piewake_feedback vdd vss bufout sum out ref settle settle_n en rbias nbias
 * Cin side set at typical for 20 dB, two plates of cin_side square
 .param cin_side=59.3u
 
@@ -11,7 +11,7 @@ xcf sum out cap_cmim w=25.8u l=25.8u
 * refresh level for the stack gates
 * Long sinks track rbias far more flatly across corners than short ones (1.9, 2.1 and 12 nA
 * for 4u/10u at ss, tt and ff). Four of them put pgate within 1 mV of final 40 us after enable.
-xreplica pgate pgate ref ref sg13_lv_pmos w=11.5u l=1u
+xreplica pgate pgate divref divref sg13_lv_pmos w=11.5u l=1u
 xsink pgate rbias vss vss sg13_lv_nmos w=16u l=10u ng=4
 
 * hold bias, one drop below pgate
@@ -37,12 +37,12 @@ xbootb out gateb cap_cmim w=35.4u l=35.4u
 xholdb gateb vss cap_cmim w=14.5u l=14.5u
 
 * gate hold, a symmetric pair for each gate
-* A diode from ref against an equal device gated one drop lower conducts as sinh of the gate's
+* A diode from divref against an equal device gated one drop lower conducts as sinh of the gate's
 * swing, so it does not pump the gate. Long and narrow, so the hold stays near 1 kHz tracking
 * at ff_1v32_85, where the older rbias-gated sinks ran 20 to 60 times hotter.
-xdioda gatea gatea ref ref sg13_lv_pmos w=0.15u l=200u
+xdioda gatea gatea divref divref sg13_lv_pmos w=0.15u l=200u
 xsinka vss holdbias gatea gatea sg13_lv_pmos w=0.15u l=200u
-xdiodb gateb gateb ref ref sg13_lv_pmos w=0.15u l=200u
+xdiodb gateb gateb divref divref sg13_lv_pmos w=0.15u l=200u
 xsinkb vss holdbias gateb gateb sg13_lv_pmos w=0.15u l=200u
 
 * gate refresh during fast settle
@@ -53,7 +53,7 @@ xrefbn gateb settle pgate vss sg13_lv_nmos w=0.15u l=0.13u
 xrefbp gateb settle_n pgate vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * gate hold in power-down
-* With ref at vss every device on the gates sits at zero bias, and ngspice found no operating
+* With divref at vss every device on the gates sits at zero bias, and ngspice found no operating
 * point at ss_1v08_m20. The gates are tied to pgate and pgate to vss while en is low. Short
 * devices, because a long lv NMOS leaks more (5.3 nA at l=1u against 0.4 nA at l=0.13u with
 * 0.65 V across, op of one device at ff_1v32_85). In audio the gates sit within 2 mV of pgate
@@ -90,11 +90,48 @@ xpowerdown_bufout bufout en_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xenable_p en_n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xenable_n en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpowerdown divtop en_n vdd vdd sg13_lv_pmos w=8u l=0.13u
-xtop divtop ref vss rppd w=1u l=184.8u b=0
-xbottom ref vss vss rppd w=1u l=279u b=0
-* 10 pF bypass, 0.3 us with the divider
+xtop divtop divref vss rppd w=1u l=184.8u b=0
+xbottom divref vss vss rppd w=1u l=279u b=0
+
+* ref filter, 0.5 to 3.4 Hz over the corners
+* The amplifier gives ref its noise gain of 11.5, so an unfiltered divider put 6.3 V/V of supply
+* ripple on out. A single long element into 30 pF takes ref below the audio band. ref carries
+* only the input pair's gate current (1.4 pA at tt_1v20_27, 5 pA at ff_1v32_85), so the
+* element drops 4 to 8 mV, and 12 mV at ff with a 1.08 V supply.
+* The element's gate sits one replica drop below divref on a core-derived current, so that its
+* resistance tracks the corners (4.5e9 at tt_1v20_27). Its saturation current stays 4 to 6
+* times above the gate current.
+xfreplica fgate fgate divref divref sg13_lv_pmos w=10u l=1u
+xfsink fgate nbias vss vss sg13_lv_nmos w=1u l=7u
+xfilter divref fgate ref ref sg13_lv_pmos w=0.15u l=60u
+* fgate held at vss in power-down, where its replica and sink both sit at zero bias
+xpdfgate fgate en_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* filter bypass in fast settle
+* ref is within 0.4 mV of divref 63 us after enable at ss_1v08_m20, where the NMOS is off near
+* 0.65 V and the PMOS has about 0.1 V of overdrive. The shortest settle count still leaves it set.
+xbypassn divref settle ref vss sg13_lv_nmos w=0.2u l=0.13u
+xbypassp divref settle_n ref vdd sg13_lv_pmos w=0.2u l=0.13u
+
+* power-down discharge of ref
+* An NMOS tied to vss would leak 0.4 nA into the filter at ff_1v32_85, so ref is emptied
+* into divref, which the divider holds at vss in power-down.
+xpowerdown_ref ref en_n divref vss sg13_lv_nmos w=0.15u l=0.13u
+
+* supply balance on ref
+* The input pair's gate-drain overlap (0.145 pF each) injects the diode nodes' supply ripple into
+* both inputs. At sum it reaches out through Cf, at ref through 30 pF and the noise gain, and the
+* two do not cancel (39.2 dB at ff_1v32_85). 0.25 pF from vdd adds the missing charge at ref, which
+* gives 56.2, 54.9 and 52.5 dB at tt, ss and ff.
+xbalance vdd ref cap_cmim w=13u l=13u
+
+* 30 pF on ref
 xbypass1 ref vss cap_cmim w=58u l=58u
 xbypass2 ref vss cap_cmim w=58u l=58u
+xbypass3 ref vss cap_cmim w=58u l=58u
+xbypass4 ref vss cap_cmim w=58u l=58u
+xbypass5 ref vss cap_cmim w=58u l=58u
+xbypass6 ref vss cap_cmim w=58u l=58u
 
 * wire loads
 cw_pgate pgate vss 3f
@@ -105,5 +142,7 @@ cw_node1 node1 vss 1f
 cw_node2 node2 vss 1f
 cw_node3 node3 vss 1f
 cw_divtop divtop vss 2f
+cw_divref divref vss 3f
+cw_fgate fgate vss 2f
 cw_en_n en_n vss 1f
 .ends

@@ -1,0 +1,761 @@
+"""Block simulations that give the model its parameters, and the reading of their results."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / "spice" / "piewake_channel.spice"
+BENCHES = ROOT / "benches"
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+# Netlists
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped, lower case."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Every subcircuit of a netlist as {name: (ports, lines)}."""
+    found, name = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if len(words) < 3:
+                raise ValueError(f"garbled subcircuit line: {line}")
+            name = words[1]
+            found[name] = ([w for w in words[2:] if "=" not in w and w != "params:"], [])
+        elif words[0] == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(line)
+    return found
+
+
+def instance(line):
+    """(name, nets, model) of an X line. Parameters are left out."""
+    words = [w for w in line.split() if "=" not in w and w != "params:"]
+    if len(words) < 3 or not words[0].startswith("x"):
+        raise ValueError(f"not a subcircuit instance: {line}")
+    return words[0], words[1:-1], words[-1]
+
+
+def devices(cells, cell, model):
+    """(name, nets) of every instance of model inside cell."""
+    if cell not in cells:
+        raise ValueError(f"the netlist has no {cell}")
+    found = []
+    for line in cells[cell][1]:
+        if line.startswith("x"):
+            name, nets, kind = instance(line)
+            if kind == model:
+                found.append((name, nets))
+    return found
+
+
+def capacitors_between(cells, cell, first, second):
+    """cap_cmim instances of cell between two of its nets, in either direction."""
+    found = [name for name, nets in devices(cells, cell, "cap_cmim") if set(nets[:2]) == {first, second}]
+    if not found:
+        raise ValueError(f"{cell} has no cap_cmim between {first} and {second}")
+    return found
+
+
+def gated_by(cells, cell, net):
+    """(name, model) of the MOS devices of cell whose gate is on net."""
+    found = []
+    for model in MOS_MODELS:
+        found += [(name, model) for name, nets in devices(cells, cell, model) if nets[1] == net]
+    if not found:
+        raise ValueError(f"{cell} has no MOS device gated by {net}")
+    return found
+
+
+class Channel:
+    """The channel top as written in spice/, with the nets that its blocks' ports land on."""
+
+    BLOCKS = ("piewake_bias", "piewake_buffer", "piewake_feedback", "piewake_ota")
+
+    def __init__(self, channel_text, cells):
+        tops = subcircuits(channel_text)
+        if "piewake_channel" not in tops:
+            raise ValueError("the channel top has no piewake_channel")
+        self.ports, self.lines = tops["piewake_channel"]
+        self.blocks = {}
+        for line in self.lines:
+            if not line.startswith("x"):
+                continue
+            name, nets, model = instance(line)
+            if model in self.BLOCKS:
+                if model not in cells:
+                    raise ValueError(f"the netlist has no {model}")
+                ports = cells[model][0]
+                if len(ports) != len(nets):
+                    raise ValueError(f"{name} gives {len(nets)} nets to the {len(ports)} ports of {model}")
+                self.blocks[model] = (name, dict(zip(ports, nets)))
+        missing = [block for block in self.BLOCKS if block not in self.blocks]
+        if missing:
+            raise ValueError(f"the channel top has no {', '.join(missing)}")
+
+    def net(self, block, port):
+        return self.blocks[block][1][port]
+
+    def path(self, block):
+        return self.blocks[block][0]
+
+    def variant(self, name, removed, exposed):
+        """The channel without the instance of removed, with the named nets brought out as ports after its own."""
+        kept = [line for line in self.lines if not (line.startswith("x") and instance(line)[2] == removed)]
+        extra = [net for net in exposed if net not in self.ports]
+        header = " ".join([".subckt", name] + self.ports + extra)
+        return "\n".join([header] + kept + [".ends"]) + "\n"
+
+
+# ngspice results
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file with one plot, {name: array}. Missing, short or garbled fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    header, names, start = {}, [], None
+    for index, line in enumerate(lines):
+        if line.startswith("Values:"):
+            start = index + 1
+            break
+        if line.startswith("\t") and "Variables" in header:
+            fields = line.split("\t")
+            if len(fields) < 3 or fields[1].strip() != str(len(names)):
+                raise ValueError(f"{path}: garbled variable line {index + 1}")
+            names.append(fields[2].strip().lower())
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            header[key.strip()] = value.strip()
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+    if start is None or count != len(names) or points < 1:
+        raise ValueError(f"{path}: {len(names)} variables against {count}, or no values")
+    complex_values = "complex" in header.get("Flags", "")
+    tokens = " ".join(lines[start:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} numbers for {points} points of {count} variables")
+    table = np.empty((points, count), dtype=complex if complex_values else float)
+    try:
+        for point in range(points):
+            row = tokens[point * (count + 1):(point + 1) * (count + 1)]
+            if int(row[0]) != point:
+                raise ValueError(f"{path}: point {row[0]} out of order")
+            for column, token in enumerate(row[1:]):
+                if complex_values:
+                    real, _, imag = token.partition(",")
+                    table[point, column] = complex(float(real), float(imag))
+                else:
+                    table[point, column] = float(token)
+    except (ValueError, IndexError) as error:
+        raise ValueError(f"{path}: garbled values ({error})") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: values that are not finite")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def vector(results, name):
+    if name.lower() not in results:
+        raise ValueError(f"the simulation gave no {name}")
+    return results[name.lower()]
+
+
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such vector|unable to open|too (few|many) parameters|undefined parameter|"
+                   r"is not a valid .* line|no simulations run|unknown subckt|could not find", re.I)
+
+
+def run_ngspice(deck, log, fallback=False):
+    """Run a deck in its own folder. A non-zero exit, an error line or a "void:" line fails, and so does
+    an operating point that only ngspice's transient fallback found, unless fallback allows it."""
+    deck = Path(deck)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    text = run.stdout + run.stderr
+    Path(log).write_text(text)
+    voids = [line.strip() for line in text.splitlines() if line.strip().startswith("void:")]
+    if voids:
+        raise DeadBlock(voids[0][len("void:"):].strip())
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if not fallback:
+        errors += [f"operating point by transient fallback: {line.strip()}" for line in text.splitlines()
+                   if "transient op started" in line.lower()][:1]
+    if run.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed on {deck.name} (exit {run.returncode}): {' | '.join(errors[:3]) or text.strip()[-300:]}")
+    return text
+
+
+class DeadBlock(Exception):
+    """A block whose operating point makes its figures meaningless."""
+
+
+# Decks
+
+def header_lines(header_text, netlist_path):
+    return [header_text.strip(), f".include {netlist_path}",
+            f".include {BENCHES / 'mic.spice'}", f".include {BENCHES / 'controls.spice'}"]
+
+
+def supply(prefix):
+    return [f"v{prefix}_supply {prefix}_supply 0 {{vdd}}", f"r{prefix}_supply {prefix}_supply {prefix}_vdd 1",
+            f"v{prefix}_digital {prefix}_vdd_dig 0 {{vdd}}"]
+
+
+def controls(prefix, timed=None):
+    if timed is None:
+        return [f"x{prefix}_controls {prefix}_vdd_dig 0 {prefix}_en {prefix}_settle {prefix}_settle_n static_controls settling=0"]
+    enable, release = timed
+    return [f"x{prefix}_controls {prefix}_vdd_dig 0 {prefix}_en {prefix}_settle {prefix}_settle_n timed_controls "
+            f"enable_time={enable} settle_end={release}"]
+
+
+def block_subcircuits(channel):
+    """Channel minus its OTA (the buffer block) and channel minus its buffer (the OTA block)."""
+    bufout = channel.net("piewake_buffer", "out")
+    summing = channel.net("piewake_ota", "inn")
+    return (channel.variant("model_buffer_block", "piewake_ota", [summing, bufout])
+            + channel.variant("model_ota_block", "piewake_buffer", [summing, bufout]))
+
+
+def block_instance(prefix, cell, channel, nets):
+    """An instance of a block variant; nets maps the channel's port and net names to the bench's."""
+    ports = channel.ports + [channel.net("piewake_ota", "inn"), channel.net("piewake_buffer", "out")]
+    return f"x{prefix} " + " ".join(nets.get(port, f"{prefix}_{port}") for port in ports) + f" {cell}"
+
+
+LOAD = "cap_cmim w=81.6u l=81.6u"
+
+
+def small_signal_decks(header_text, netlist_path, channel, probes):
+    """The transistor channel, the buffer block and the OTA block, each in its own deck.
+
+    Together in one deck their operating point was found only by ngspice's transient fallback.
+    """
+    summing = channel.net("piewake_ota", "inn")
+    bufout = channel.net("piewake_buffer", "out")
+    start = header_lines(header_text, netlist_path)
+    decks = {}
+
+    lines = ["* Piewake model: the transistor channel's gain"] + start
+    lines += [f".include {BENCHES / 'audio_channel.spice'}", "vpressure pressure 0 dc 0 ac 1"]
+    lines += [".control", "set filetype=ascii", "op", f"write op_channel.raw {' '.join(probes.of('channel'))}",
+              "ac dec 10 1 1meg", "write ac_channel.raw v(out) v(voc)", ".endc", ".end"]
+    decks["channel"] = lines
+
+    lines = ["* Piewake model: buffer block, summing node and out held at ref's level"] + start
+    lines += [f".include {CHANNEL}", block_subcircuits(channel)]
+    lines += supply("a") + controls("a")
+    lines += ["va_pressure a_pressure 0 dc 0 ac 1", "xa_mic a_pressure a_voc a_in 0 mic_mems",
+              "va_hold a_hold 0 {0.6*vdd}"]
+    lines += [block_instance("a", "model_buffer_block", channel,
+                             {"vdd": "a_vdd", "vss": "0", "out": "a_hold", summing: "a_hold", bufout: "a_bufout"})]
+    lines += [".control", "set filetype=ascii", "op", f"write op_buffer.raw {' '.join(probes.of('buffer'))}",
+              "ac dec 10 1 1meg", "write ac_buffer.raw v(a_voc) v(a_in) v(a_bufout)",
+              "alter va_pressure ac = 0", "alter va_supply ac = 1",
+              "ac dec 10 1 1meg", "write ac_buffer_supply.raw v(a_vdd) v(a_bufout)",
+              "alter va_supply ac = 0", "alter va_pressure ac = 1",
+              "noise v(a_bufout) va_pressure dec 10 20 20k 1", "setplot previous", "write noise_buffer.raw all",
+              ".endc", ".end"]
+    decks["buffer"] = lines
+
+    lines = ["* Piewake model: OTA block, bufout driven through about the buffer's output resistance"] + start
+    lines += [f".include {CHANNEL}", block_subcircuits(channel)]
+    lines += supply("b") + controls("b")
+    lines += ["vb_drive b_drive 0 dc {0.5*vdd} ac 1", "xb_source b_drive b_bufout 0 rppd w=2u l=7.7u b=0"]
+    lines += [block_instance("b", "model_ota_block", channel,
+                             {"vdd": "b_vdd", "vss": "0", "in": "0", summing: "b_sum", bufout: "b_bufout"}),
+              f"xb_load b_out 0 {LOAD}",
+              # No hint on ref: 5 mV off its rest it sent the op at ss_1v08_m20 to a false state.
+              ".nodeset v(b_out)={0.6*vdd} v(b_sum)={0.6*vdd}"]
+    lines += [".control", "set filetype=ascii", "op", f"write op_ota.raw {' '.join(probes.of('ota'))}",
+              "ac dec 10 1 1meg", "write ac_ota.raw v(b_bufout) v(b_sum) v(b_out) v(b_ref)",
+              "alter vb_drive ac = 0", "alter vb_supply ac = 1",
+              "ac dec 10 1 1meg", "write ac_ota_supply.raw v(b_vdd) v(b_ref) v(b_sum) v(b_out)",
+              "alter vb_supply ac = 0", "alter vb_drive ac = 1",
+              "noise v(b_out) vb_drive dec 10 20 20k 1", "setplot previous", "write noise_ota.raw all",
+              ".endc", ".end"]
+    decks["ota"] = lines
+    return {name: "\n".join(lines) + "\n" for name, lines in decks.items()}
+
+
+# release of fast settle in the wake run, and its enable edge
+ENABLE_US = 2.0
+RELEASE_US = 62.0
+WAKE_END_US = 82.0
+# DC sweeps
+FOLLOWER_SWEEP = (-0.15, 0.2, 0.001)
+# ref ramp either side of its rest, its time step in us
+OTA_SWEEP = (-0.0015, 0.0015, 4)
+RAMP_START_MS = 0.1
+RAMP_END_MS = 2.1
+
+
+def own_instance(name, cells, cell, nets, prefix):
+    """An instance of one block, each port on the named net or on prefix_port."""
+    if cell not in cells:
+        raise ValueError(f"the netlist has no {cell}")
+    return f"x{name} " + " ".join(nets.get(port, f"{prefix}_{port}") for port in cells[cell][0]) + f" {cell}"
+
+
+def transfer_deck(header_text, netlist_path, channel, rest, cells):
+    """Follower and OTA DC transfers, each from its block variant.
+
+    The OTA is ramped open loop on its own bias with sum held at its rest level. A DC sweep fell back
+    to a transient operating point at every step and took minutes, with or without the feedback
+    network. The ramp is slow against the OTA's pole, so out lags the curve by about a millivolt.
+    """
+    summing = channel.net("piewake_ota", "inn")
+    bufout = channel.net("piewake_buffer", "out")
+    low, high, step = FOLLOWER_SWEEP
+    ota_low, ota_high, ota_step = OTA_SWEEP
+    lines = ["* Piewake model: DC transfers of the follower and the OTA"]
+    lines += header_lines(header_text, netlist_path)
+    lines += [f".include {CHANNEL}", block_subcircuits(channel)]
+
+    lines += ["", "* follower, gate driven"]
+    lines += supply("d") + controls("d")
+    lines += ["vd_in d_in 0 dc 0", "vd_hold d_hold 0 {0.6*vdd}"]
+    lines += [block_instance("d", "model_buffer_block", channel,
+                             {"vdd": "d_vdd", "vss": "0", "out": "d_hold", summing: "d_hold", bufout: "d_bufout"})]
+
+    lines += ["", "* OTA open loop on its own bias, sum held at its rest level, ref driven"]
+    lines += supply("e") + controls("e")
+    ramp = f"pwl(0 {rest['ref'] + ota_low:.6f} {RAMP_START_MS}m {rest['ref'] + ota_low:.6f} {RAMP_END_MS}m {rest['ref'] + ota_high:.6f})"
+    lines += [f"ve_ref e_ref 0 {ramp}", f"ve_sum e_sum 0 dc {rest['sum']:.6f}"]
+    lines += [own_instance("e_bias", cells, "piewake_bias", {"vdd": "e_vdd", "vss": "0"}, "e"),
+              own_instance("e_ota", cells, "piewake_ota",
+                           {"vdd": "e_vdd", "vss": "0", "inp": "e_ref", "inn": "e_sum", "out": "e_out"}, "e"),
+              f"xe_load e_out 0 {LOAD}", ""]
+
+    lines += [".control", "set filetype=ascii",
+              f"dc vd_in {low} {high} {step}", "write follower_dc.raw v(d_in) v(d_bufout)",
+              f"tran {ota_step}u {RAMP_END_MS}m", "write ota_ramp.raw v(e_ref) v(e_sum) v(e_out)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wake_deck(header_text, netlist_path, bias_nets):
+    """The whole channel woken from power-down, fast settle released at its own time."""
+    lines = ["* Piewake model: wake of the channel from power-down"]
+    lines += header_lines(header_text, netlist_path)
+    lines += [f".include {CHANNEL}"]
+    lines += supply("w") + controls("w", (f"{ENABLE_US}u", f"{RELEASE_US}u"))
+    lines += ["vw_pressure w_pressure 0 dc 0", "xw_mic w_pressure w_voc w_in 0 mic_mems",
+              "xw w_vdd 0 w_in w_out w_ref w_en w_settle w_settle_n piewake_channel",
+              f"xw_load w_out 0 {LOAD}", ""]
+    wake = " ".join(f"v(xw.{net})" for net in bias_nets)
+    lines += [".control", "set filetype=ascii", f"save v(w_out) v(w_ref) {wake}",
+              f"tran 20n {WAKE_END_US}u", f"write wake.raw v(w_out) v(w_ref) {wake}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def offset_deck(header_text, netlist_path, channel, seed):
+    """The OTA block with mismatch drawn from seed, at its operating point.
+
+    Several copies in one deck left the operating point to ngspice's transient fallback, so every
+    sample is a deck of its own."""
+    summing = channel.net("piewake_ota", "inn")
+    bufout = channel.net("piewake_buffer", "out")
+    header = re.sub(r"^(\.lib\s+\S+cornerMOS[lh]v\.lib\s+mos_\w+?)(_mismatch)?$", r"\1_mismatch", header_text, flags=re.M)
+    header = re.sub(r"^(\.lib\s+\S+cornerRES\.lib\s+res_\w+?)(_mismatch)?$", r"\1_mismatch", header, flags=re.M)
+    header = re.sub(r"^(\.lib\s+\S+cornerCAP\.lib\s+cap_\w+?)(_mismatch)?$", r"\1_mismatch", header, flags=re.M)
+    header, count = re.subn(r"^\.option seed=\d+", f".option seed={seed}", header, flags=re.M)
+    if count != 1 or header.count("_mismatch") < 3:
+        raise ValueError("the run's header has no seed option or no corner libraries to draw mismatch from")
+    lines = ["* Piewake model: OTA block output offset under mismatch"]
+    lines += header_lines(header, netlist_path)
+    lines += [f".include {CHANNEL}", block_subcircuits(channel)]
+    probes = []
+    for prefix in ["m0"]:
+        lines += supply(prefix) + controls(prefix)
+        lines += [f"v{prefix}_drive {prefix}_drive 0 dc {{0.5*vdd}}",
+                  f"x{prefix}_source {prefix}_drive {prefix}_bufout 0 rppd w=2u l=7.7u b=0",
+                  block_instance(prefix, "model_ota_block", channel,
+                                 {"vdd": f"{prefix}_vdd", "vss": "0", "in": "0", summing: f"{prefix}_sum",
+                                  bufout: f"{prefix}_bufout"}),
+                  f"x{prefix}_load {prefix}_out 0 {LOAD}",
+                  f".nodeset v({prefix}_out)={{0.6*vdd}} v({prefix}_sum)={{0.6*vdd}}"]
+        probes += [f"v({prefix}_out)", f"v({prefix}_ref)"]
+    lines += [".control", "set filetype=ascii", "op", f"write offset.raw {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Probes of the operating point
+
+class Probes:
+    """Node voltages, capacitances and gate currents that the model reads from the operating point."""
+
+    def __init__(self, channel, cells):
+        self.channel = channel
+        feedback = channel.path("piewake_feedback")
+        buffer = channel.path("piewake_buffer")
+        ota = channel.path("piewake_ota")
+        summing = channel.net("piewake_ota", "inn")
+        self.c_in = [f"@c.xb.{feedback}.{name}.c1[capacitance]"
+                     for name in capacitors_between(cells, "piewake_feedback", "sum", "bufout")]
+        self.c_f = [f"@c.xb.{feedback}.{name}.c1[capacitance]"
+                    for name in capacitors_between(cells, "piewake_feedback", "sum", "out")]
+        follower = gated_by(cells, "piewake_buffer", "in")
+        pair = gated_by(cells, "piewake_ota", "inn")
+        self.gate_in = [f"@n.xa.{buffer}.{name}.n{kind}[{part}]" for name, kind in follower for part in ("igs", "igd", "igb")]
+        self.gate_sum = [f"@n.xb.{ota}.{name}.n{kind}[{part}]" for name, kind in pair for part in ("igs", "igd", "igb")]
+        self.nbias = channel.net("piewake_bias", "nbias")
+        self.pbias = channel.net("piewake_bias", "pbias")
+        if summing != "sum":
+            raise ValueError(f"the OTA's inn lands on {summing}, not on the feedback network's sum")
+
+    def of(self, deck):
+        if deck == "channel":
+            return ["v(out)", "v(ref)", "v(in)", f"v(xchannel.{self.nbias})", f"v(xchannel.{self.pbias})"]
+        if deck == "buffer":
+            return ["v(a_in)", "v(a_bufout)", f"v(xa.{self.pbias})"] + self.gate_in
+        return ["v(b_out)", "v(b_ref)", "v(b_sum)", f"v(xb.{self.nbias})"] + self.c_in + self.c_f + self.gate_sum
+
+    def bias_nets(self):
+        return [self.nbias, self.pbias]
+
+
+def series_path(cells, cell, start, end):
+    """Two or more MOS devices of cell in series from net start to net end through nets that are not its ports.
+
+    A single device between the two nets is a switch, not the element."""
+    ports = set(cells[cell][0])
+    elements = [(name, nets[0], nets[2]) for model in MOS_MODELS for name, nets in devices(cells, cell, model)]
+
+    def walk(net, used):
+        for name, drain, source in elements:
+            if name in used or net not in (drain, source):
+                continue
+            other = source if net == drain else drain
+            if other == end:
+                if used:
+                    return used + [name]
+                continue
+            if other not in ports:
+                found = walk(other, used + [name])
+                if found:
+                    return found
+        return None
+
+    path = walk(start, [])
+    if not path:
+        raise ValueError(f"{cell} has no MOS path from {start} to {end}")
+    return path
+
+
+# Reading the runs
+
+AT_1K = 1e3
+
+
+def at_frequency(frequency, values, target):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] / target - 1) > 1e-3:
+        raise ValueError(f"the ac run has no point at {target:g} Hz")
+    return values[index]
+
+
+def noise_devices(results, prefix):
+    """Output noise density (V^2/Hz) of each device under prefix, and of each of its parts."""
+    names = [name[len("onoise_"):] for name in results if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
+    totals, parts = {}, {}
+    for name in names:
+        cut = [i for i, char in enumerate(name) if char == "_" and name[:i] in known]
+        density = np.abs(results["onoise_" + name]) ** 2
+        if cut:
+            parts[(name[:cut[-1]], name[cut[-1] + 1:])] = density
+        elif name.startswith(prefix):
+            totals[name] = density
+    if not totals:
+        raise ValueError(f"the noise run lists no device under {prefix}")
+    return totals, parts
+
+
+def device_path(circuit, *instances):
+    return ".".join([circuit] + list(instances)) + "."
+
+
+def group_noise(totals, parts, groups, dropped_parts):
+    """Densities summed by group. groups is a list of (name, path prefixes); dropped_parts a set of
+    (device prefix, part) whose density is taken out, because the model adds it from its own figures."""
+    sums = {name: 0.0 for name, _ in groups}
+    for device, density in totals.items():
+        for name, prefixes in groups:
+            if any(device.startswith(prefix) for prefix in prefixes):
+                removed = sum(value for (owner, part), value in parts.items()
+                              if owner == device and any(owner.startswith(p) and part == q for p, q in dropped_parts))
+                sums[name] = sums[name] + np.clip(density - removed, 0, None)
+                break
+    return {name: np.asarray(value) * np.ones(1) for name, value in sums.items()}
+
+
+def read_results(folder, probes, corner, cells):
+    """Model parameters, transfer curves and noise spectra from the block runs, as plain numbers."""
+    folder = Path(folder)
+    channel = probes.channel
+    vdd = corner["vdd"]
+    op = {}
+    for deck in ("channel", "buffer", "ota"):
+        op.update({name: float(value[0]) for name, value in read_raw(folder / f"op_{deck}.raw").items()})
+    level = lambda name: op[name] if name in op else vector(op, name)  # noqa: E731
+
+    # dead blocks
+    checks = [
+        (abs(level("v(out)") - level("v(ref)")) > 0.1, "the transistor channel's out rests more than 0.1 V from ref"),
+        (abs(level("v(b_out)") - level("v(b_ref)")) > 0.1, "the OTA block's out rests more than 0.1 V from ref"),
+        (level(f"v(xb.{probes.nbias})") < 0.05, "nbias of the OTA block is below 50 mV"),
+        (level(f"v(xa.{probes.pbias})") > vdd - 0.1, "pbias of the buffer block is within 0.1 V of vdd"),
+        (level("v(a_bufout)") - level("v(a_in)") < 0.15, "the follower's source rests less than 0.15 V above its gate"),
+        (vdd - level("v(a_bufout)") < 0.2, "the buffer's current source has less than 0.2 V across it"),
+        (abs(level("v(a_in)")) > 0.15, "the gate node rests more than 0.15 V from vss"),
+    ]
+    for dead, reason in checks:
+        if dead:
+            raise DeadBlock(reason)
+
+    signal, supply = {}, {}
+    for name in ("channel", "buffer", "ota"):
+        run = read_raw(folder / f"ac_{name}.raw")
+        if signal and not np.allclose(run["frequency"], signal["frequency"]):
+            raise ValueError("the ac runs have different frequencies")
+        signal.update(run)
+    for name in ("buffer", "ota"):
+        supply.update(read_raw(folder / f"ac_{name}_supply.raw"))
+    frequency = np.real(vector(signal, "frequency"))
+    omega = 2 * np.pi * frequency
+    mic = mic_source_capacitance()
+
+    # gate node: its admittance from the current through the source capacitance
+    voc, vin, bufout = vector(signal, "v(a_voc)"), vector(signal, "v(a_in)"), vector(signal, "v(a_bufout)")
+    admittance = 1j * omega * mic * (voc - vin) / vin
+    c_node = float(np.imag(at_frequency(frequency, admittance, AT_1K)) / (2 * np.pi * AT_1K))
+    g_node = float(np.real(admittance[0]))
+    buffer_gain = at_frequency(frequency, bufout / vin, AT_1K)
+
+    # summing node: stack conductance and parasitic capacitance from the charge balance
+    c_in = sum(level(name) for name in probes.c_in)
+    c_f = sum(level(name) for name in probes.c_f)
+    vb, vs, vo, vr = (vector(signal, name) for name in ("v(b_bufout)", "v(b_sum)", "v(b_out)", "v(b_ref)"))
+    rest = -1j * omega * (c_in * (vb - vs) + c_f * (vo - vs))
+    conductance, capacitance = balance_sum(omega, vo - vs, vs, rest)
+    g_stack = float(conductance[0])
+    c_sum = float(at_frequency(frequency, capacitance, AT_1K))
+    loop = vo / (vr - vs)
+    a0, pole, fit_error = fit_single_pole(frequency, loop, 100.0, 100e3)
+
+    # supply paths at 1 kHz
+    a_vdd, b_vdd = vector(supply, "v(a_vdd)"), vector(supply, "v(b_vdd)")
+    to_bufout = at_frequency(frequency, vector(supply, "v(a_bufout)") / a_vdd, AT_1K)
+    to_ref = at_frequency(frequency, vector(supply, "v(b_ref)") / b_vdd, AT_1K)
+    loop_1k = at_frequency(frequency, loop, AT_1K)
+    ota_own = (vector(supply, "v(b_out)") - loop_1k * (vector(supply, "v(b_ref)") - vector(supply, "v(b_sum)"))) / b_vdd
+    to_ota = at_frequency(frequency, ota_own, AT_1K)
+
+    transistor = at_frequency(frequency, vector(signal, "v(out)") / vector(signal, "v(voc)"), AT_1K)
+    gate_in = sum(abs(level(name)) for name in probes.gate_in)
+    gate_sum = sum(abs(level(name)) for name in probes.gate_sum)
+
+    wake = read_wake(folder / "wake.raw", probes, level(f"v(xchannel.{probes.nbias})"),
+                     level(f"v(xchannel.{probes.pbias})"), vdd)
+    parameters = {
+        "temp_c": corner["temp_c"], "vdd": vdd,
+        "c_source": mic, "c_node": c_node, "g_node": g_node, "buffer_gain": pair(buffer_gain),
+        "gate_current_in": gate_in, "c_in": c_in, "c_f": c_f, "c_sum": c_sum, "g_stack": g_stack,
+        "open_loop_dc": a0, "open_loop_pole": pole, "gate_current_sum": gate_sum,
+        "supply_to_bufout": pair(to_bufout), "supply_to_ref": pair(to_ref), "supply_to_ota": pair(to_ota),
+        "sync_us": SYNC_US, "bias_us": wake["bias_us"], "follow_us": wake["follow_us"], "release_before": wake["before"],
+        "release_after": wake["after"], "out_final": level("v(out)"),
+    }
+    follower = read_raw(folder / "follower_dc.raw")
+    ota = read_raw(folder / "ota_ramp.raw")
+    ramping = vector(ota, "time") > RAMP_START_MS * 1e-3 * 1.01
+    ota = {name: values[ramping] for name, values in ota.items()}
+    return {
+        "corner": corner["corner"], "parameters": parameters,
+        "transistor_gain_db": float(20 * np.log10(abs(transistor))),
+        "open_loop_fit_error": fit_error,
+        "rest": {"in": level("v(a_in)"), "bufout": level("v(a_bufout)"), "out": level("v(b_out)"),
+                 "ref": level("v(b_ref)"), "sum": level("v(b_sum)")},
+        "follower_dc": {"in": list(map(float, vector(follower, "v(d_in)"))),
+                        "bufout": list(map(float, vector(follower, "v(d_bufout)")))},
+        "ota_dc": {"differential": list(map(float, vector(ota, "v(e_ref)") - vector(ota, "v(e_sum)"))),
+                   "out": list(map(float, vector(ota, "v(e_out)")))},
+        "noise": read_noise(folder, channel, cells),
+        "wake_trace": wake["trace"],
+    }
+
+
+SYNC_US = 3.0
+FOLLOW_TOLERANCE = 0.005
+
+
+def pair(value):
+    return [float(np.real(value)), float(np.imag(value))]
+
+
+def ota_rest(folder):
+    """Rest levels of ref and sum in the OTA block, from its operating point."""
+    op = read_raw(Path(folder) / "op_ota.raw")
+    return {"ref": float(vector(op, "v(b_ref)")[0]), "sum": float(vector(op, "v(b_sum)")[0])}
+
+
+def mic_source_capacitance():
+    """The microphone model's source capacitance, from its bench model."""
+    cells = subcircuits((BENCHES / "mic.spice").read_text())
+    if "mic_mems" not in cells:
+        raise ValueError("the microphone model has no mic_mems")
+    ports, lines = cells["mic_mems"]
+    found = [line.split() for line in lines if line.startswith("c") and set(line.split()[1:3]) == {ports[1], ports[2]}]
+    if len(found) != 1:
+        raise ValueError("the microphone model has no single capacitor between voc and out")
+    return spice_number(found[0][3])
+
+
+def balance_sum(omega, across_feedback, summing, rest):
+    """Conductance G and capacitance C that solve G (vo - vs) - j w C vs = rest at every frequency."""
+    conductance, capacitance = np.empty(omega.size), np.empty(omega.size)
+    for index, w in enumerate(omega):
+        d, v, r = across_feedback[index], summing[index], rest[index]
+        matrix = np.array([[d.real, w * v.imag], [d.imag, -w * v.real]])
+        conductance[index], capacitance[index] = np.linalg.solve(matrix, [r.real, r.imag])
+    return conductance, capacitance
+
+
+def fit_single_pole(frequency, gain, low, high):
+    """A0 and the pole of A0 / (1 + j f / fp), fitted to 1/A = a + j b f by least squares over low to high."""
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("too few ac points to fit the open-loop gain")
+    inverse = 1 / gain[inside]
+    f = frequency[inside]
+    matrix = np.vstack([np.concatenate([np.ones_like(f), np.zeros_like(f)]), np.concatenate([np.zeros_like(f), f])]).T
+    (a, b), *_ = np.linalg.lstsq(matrix, np.concatenate([inverse.real, inverse.imag]), rcond=None)
+    if a <= 0 or b <= 0:
+        raise ValueError(f"the open-loop gain does not fit one pole (1/A0 = {a:g}, 1/(A0 fp) = {b:g})")
+    fitted = 1 / (a + 1j * b * f)
+    error = float(np.max(np.abs(fitted / gain[inside] - 1)))
+    return float(1 / a), float(a / b), error
+
+
+def read_wake(path, probes, nbias_target, pbias_target, vdd):
+    """Bias start after enable and the output around the release of fast settle."""
+    run = read_raw(path)
+    time = vector(run, "time") * 1e6
+    out = vector(run, "v(w_out)")
+    deviation = np.maximum(np.abs(vector(run, f"v(xw.{probes.nbias})") / nbias_target - 1),
+                           np.abs((vdd - vector(run, f"v(xw.{probes.pbias})")) / (vdd - pbias_target) - 1))
+    outside = np.flatnonzero(deviation > 0.05)
+    if outside.size == 0 or time[outside[-1]] >= RELEASE_US or outside[-1] + 1 >= time.size:
+        raise DeadBlock("the bias of the woken channel is not within 5% of its operating point before release")
+    bias_us = float(time[outside[-1] + 1] - ENABLE_US)
+    before = (time >= RELEASE_US - 2) & (time < RELEASE_US)
+    after = (time >= WAKE_END_US - 2)
+    if not before.any() or not after.any():
+        raise ValueError("the wake run does not cover the release of fast settle")
+    # the output's own settling in fast settle, against its level just before release
+    level = float(np.mean(out[before]))
+    waking = (time >= ENABLE_US) & (time < RELEASE_US)
+    away = np.flatnonzero(waking & (np.abs(out - level) > FOLLOW_TOLERANCE))
+    follow_us = float(time[away[-1] + 1] - ENABLE_US) if away.size else 0.0
+    keep = np.linspace(0, time.size - 1, min(time.size, 2000)).astype(int)
+    return {"bias_us": bias_us, "follow_us": follow_us, "before": float(np.mean(out[before])), "after": float(np.mean(out[after])),
+            "trace": {"time_us": list(map(float, time[keep])), "out": list(map(float, out[keep]))}}
+
+
+def read_noise(folder, channel, cells):
+    """Block output noise by group: the buffer block's at bufout, the OTA block's at out."""
+    buffer, ota, feedback, bias = (channel.path(block) for block in
+                                   ("piewake_buffer", "piewake_ota", "piewake_feedback", "piewake_bias"))
+    follower = [name for name, _ in gated_by(cells, "piewake_buffer", "in")]
+    element = series_path(cells, "piewake_buffer", "in", "vss")
+    stack = series_path(cells, "piewake_feedback", "sum", "out")
+    pair_names = [name for name, _ in gated_by(cells, "piewake_ota", "inn")]
+    gate_parts = ("igs", "igd", "igb")
+
+    run = read_raw(folder / "noise_buffer.raw")
+    frequency = np.real(vector(run, "frequency"))
+    totals, parts = noise_devices(run, "")
+    at_bufout = group_noise(totals, parts, [
+        ("follower", [f"n.xa.{buffer}.{name}." for name in follower]),
+        ("gate_element_spice", [f"n.xa.{buffer}.{name}." for name in element]),
+        ("buffer_source", [f"n.xa.{buffer}.", f"r.xa.{buffer}."]),
+        ("bias_buffer", [f"n.xa.{bias}.", f"r.xa.{bias}."]),
+    ], {(f"n.xa.{buffer}.{name}.", part) for name in follower for part in gate_parts})
+    spice_only = {"gate_element_spice": at_bufout.pop("gate_element_spice")}
+
+    run = read_raw(folder / "noise_ota.raw")
+    if not np.allclose(np.real(vector(run, "frequency")), frequency):
+        raise ValueError("the two noise runs have different frequencies")
+    totals, parts = noise_devices(run, "")
+    at_out = group_noise(totals, parts, [
+        ("feedback_stack_spice", [f"n.xb.{feedback}.{name}." for name in stack]),
+        ("ota", [f"n.xb.{ota}.", f"r.xb.{ota}."]),
+        ("divider_holds", [f"n.xb.{feedback}.", f"r.xb.{feedback}."]),
+        ("bias_ota", [f"n.xb.{bias}.", f"r.xb.{bias}."]),
+    ], {(f"n.xb.{ota}.{name}.", part) for name in pair_names for part in gate_parts})
+    spice_only["feedback_stack_spice"] = at_out.pop("feedback_stack_spice")
+    listed = lambda groups: {name: list(map(float, np.broadcast_to(value, frequency.shape))) for name, value in groups.items()}  # noqa: E731
+    return {"frequency": list(map(float, frequency)), "at_bufout": listed(at_bufout), "at_out": listed(at_out),
+            "spice_only_at_bufout": listed({"gate_element_spice": spice_only["gate_element_spice"]}),
+            "spice_only_at_out": listed({"feedback_stack_spice": spice_only["feedback_stack_spice"]})}
+
+
+def transfer_curves(results):
+    """Follower and OTA DC transfers as polynomials of the change from their rest points."""
+    from piewake_model import fit_curve
+    rest = results["rest"]
+    follower = fit_curve(results["follower_dc"]["in"], results["follower_dc"]["bufout"], rest["in"], 0.06)
+    ota_curve = results["ota_dc"]
+    out = np.asarray(ota_curve["out"])
+    differential = np.asarray(ota_curve["differential"])
+    inside = np.abs(out - rest["out"]) <= 0.3
+    if np.count_nonzero(inside) < 30 or np.any(np.diff(out[inside]) < -1e-6):
+        raise ValueError("the OTA's DC output does not rise with ref over 0.3 V either side of its rest")
+    vd_rest = float(np.interp(rest["out"], out[inside], differential[inside]))
+    ota = fit_curve(differential[inside], out[inside], vd_rest, np.ptp(differential[inside]))
+    return follower, ota
+
+
+def read_offset(paths):
+    """Output offset from ref of the OTA block in each mismatch sample, and their spread."""
+    runs = [read_raw(path) for path in paths]
+    offsets = np.array([float(vector(run, "v(m0_out)")[0] - vector(run, "v(m0_ref)")[0]) for run in runs])
+    refs = np.array([float(vector(run, "v(m0_ref)")[0]) for run in runs])
+    if len(runs) < 2:
+        raise ValueError("an offset spread needs at least two samples")
+    return {"out_minus_ref_mv": list(1e3 * offsets), "ref_v": list(refs),
+            "out_mean_mv": float(1e3 * offsets.mean()), "out_sigma_mv": float(1e3 * offsets.std(ddof=1)),
+            "ref_sigma_mv": float(1e3 * refs.std(ddof=1))}

@@ -21,10 +21,10 @@ to the tail while a differential input is present.
 
 | block | file | what it is |
 |---|---|---|
-| piewake_bias | spice/piewake_bias.spice | beta multiplier with start-up, power-down and the pseudo-resistor replica |
+| piewake_bias | spice/piewake_bias.spice | beta multiplier with start-up, power-down, the pseudo-resistor replica and the buffer's filtered `pbias` |
 | piewake_buffer | spice/piewake_buffer.spice | PMOS source follower, bulk on source, gate held by a pseudo-resistor |
 | piewake_ota | spice/piewake_ota.spice, layout/piewake_ota.py | symmetrical OTA with an NMOS pair and the adaptive-bias subtractor, drawn |
-| piewake_feedback | spice/piewake_feedback.spice | Cin, Cf, pseudo-resistor stack, fast-settle switch, rppd divider |
+| piewake_feedback | spice/piewake_feedback.spice | Cin, Cf, pseudo-resistor stack, fast-settle switch, rppd divider and the filter that holds `ref` below the audio band |
 | piewake_channel | spice/piewake_channel.spice | the four blocks joined, the top that benches include |
 | wake_sequencer | rtl/wake_sequencer.sv | synchroniser and settle counter on the 1 MHz hub clock |
 
@@ -34,45 +34,52 @@ estimated wire loads.
 
 ## Results
 
-The figures below come from `signoff sim` of each bench at each corner on the committed sources
-(the same benches and netlists that `make test` runs through `signoff run`), with the OTA extracted.
-The OTA's own configuration, `signoff/piewake_ota.toml`, judges its DRC, LVS and slew on the
-extraction alone. The model and the sequencer's flow are not built yet. Every open item, with its
-reason, is in `signoff/pending`.
+The figures below come from the CI run named in the closing line of this section: `signoff run` on
+`signoff/piewake.toml`, whole, at the three corners, with the OTA extracted. The OTA's own
+configuration, `signoff/piewake_ota.toml`, judges its DRC, LVS and slew on the extraction alone. The
+datasheet (`doc/datasheet.md`, written by `make datasheet`) gives the same rows with their spread and
+plots. Every open item, with its reason, is in `signoff/pending`.
 
 | row | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | unit | limit | status |
 |---|---|---|---|---|---|---|
-| quiescent supply current | 42.3 | | | uA | at most 120 (typical) | met |
+| quiescent supply current | 42.8 | | | uA | at most 120 (typical) | met |
 | power-down current | 0.103 | 0.0033 | 0.548 | uA | at most 2 | met |
-| output settling, 200 us to 1 ms after enable | 0.73 | 2.57 | 3.26 | mV | at most 20 | met |
-| 10 kHz tone error from 200 us | 0.075 | 0.099 | 0.076 | % | at most 1 | met |
-| gain at 1 kHz | 20.19 | 20.18 | 20.07 | dB | 19.5 to 20.5 | met |
-| THD, 20 mV peak at 1 kHz | 0.196 | 0.303 | 0.776 | % | at most 1 | met |
-| input-referred noise, 20 Hz to 20 kHz (extracted OTA, an estimate) | 32.9 | 29.9 | 85.7 | uVrms | at most 15 | unmet |
-| OTA slew into 10 pF, slower edge (extracted) | 3.00 | 1.70 | 4.33 | V/us | at least 1.5 | met |
-| gain after a wake through the sequencer | 20.15 | 20.17 | 20.06 | dB | 19.5 to 20.5 | met |
-| phase margin, worse of audio and fast settle | 69.3 | 64.8 | 54.3 | deg | at least 45 | met |
+| output settling, 200 us to 1 ms after enable | 1.35 | 2.41 | 4.87 | mV | at most 20 | met |
+| 10 kHz tone error from 200 us | 0.065 | 0.099 | 0.103 | % | at most 1 | met |
+| gain at 1 kHz | 20.18 | 20.17 | 20.07 | dB | 19.5 to 20.5 | met |
+| THD, 20 mV peak at 1 kHz | 0.202 | 0.302 | 0.682 | % | at most 1 | met |
+| input-referred noise, 20 Hz to 20 kHz (extracted OTA, an estimate) | 33.2 | 30.0 | 86.6 | uVrms | at most 15 | unmet |
+| OTA slew into 10 pF, slower edge | 2.95 | 1.69 | 4.27 | V/us | at least 1.5 | met |
+| gain after a wake through the sequencer | 20.14 | 20.16 | 20.05 | dB | 19.5 to 20.5 | met |
+| phase margin, worse of audio and fast settle | 68.7 | 63.3 | 55.0 | deg | at least 45 | met |
 | subtractor gain A | 0.852 | 0.820 | 0.813 | | at most 0.9 | met |
-| subtractor gain A, worst of the mismatch samples (own row) | 0.875 | 0.851 | 0.832 | | at most 0.9 | met |
-| bias start-up, worst of four cases | 0.201 | 0.287 | 0.145 | us | at most 50 | met |
-| output drift to 0.5 s (own row) | 29.1 | 14.6 | 16.2 | mV | at most 20 | unmet at tt |
-| output offset, 3 sigma (stretch) | 28.8 | | | mV | within 30 | met |
+| bias start-up, worst of four cases | 0.201 | 0.288 | 0.145 | us | at most 50 | met |
+| supply rejection at 1 kHz, referred to the open-circuit voltage (own row) | 56.2 | 54.9 | 52.6 | dB | at least 40 | met |
+| output drift to 0.5 s (own row) | 23.5 | 9.7 | 12.8 | mV | at most 20 | unmet at tt |
+| model's gain at 1 kHz (model, own row) | 20.19 | 20.18 | 20.07 | dB | 19.5 to 20.5 | met |
+| model against transistors, gain at 1 kHz | 0.006 | 0.013 | 0.004 | dB | at most 0.3 | met |
+| THD, 20 mV peak, model (stretch) | 0.230 | 0.241 | 0.202 | % | at most 0.1 | unmet |
 | sequencer bench mismatches | 0 | | | | at most 0 | met |
 | unknown outputs after reset | 0 | | | | at most 0 | met |
+| sequencer routing violations (stock OpenROAD flow) | 0 | | | | at most 0 | met |
+| sequencer setup slack, slow and fast with 5% derate | 797.1 | | | ns | at least 0 | met |
+| sequencer hold slack, slow and fast with 5% derate | 0.136 | | | ns | at least 0 | met |
 
-Every figure comes from the transistors, with the OTA extracted and the other blocks as schematics.
-A blank cell is a row that the specification states at typical alone. The mismatch figures come
-from `make mc` (300 samples, recorded in `doc/mismatch.rst`), where CI runs 30. The 20 mV tone at its peak when `settle` falls (`make handover CORNER=...`) leaves a step of
-195, 191 and 204 mV at `out` after release and 1.25, 2.87 and 2.55% THD in the first cycles, because
-Cin stores the signal at hand-over. That limit is listed in the design review.
+Figures come from the transistors (the OTA extracted, the other blocks as schematics) except the
+rows marked model, which come from `model/piewake_model.py` fitted to block simulations at the same
+corner. A blank cell is a row stated at typical alone, or a flow figure that covers its own slow
+and fast corners. The model's own supply rejection (37 dB) does not yet agree with the transistors'.
+The 20 mV tone at its peak when `settle` falls (`make handover CORNER=...`) leaves a step at `out`
+after release, because Cin stores the signal at hand-over. That limit is listed in the design
+review.
 
 ## Running
 
 The project needs `signoff`, the sign-off command installed on the design machines. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, with its reason. It also needs ngspice with the IHP models under
-`$PDK_ROOT`, KLayout with the kit's PCells, Icarus Verilog, and Python 3 with NumPy and the klayout
-module.
+`$PDK_ROOT`, KLayout with the kit's PCells, Icarus Verilog, the stock OpenROAD flow under
+`$FLOW_HOME`, and Python 3 with NumPy, SciPy, matplotlib and the klayout module.
 
 ```
 make tt      # build, then every channel bench at tt_1v20_27
@@ -90,9 +97,12 @@ make test    # build, the project's own tests and rule measurements, then signof
 | `make crossings` | the short benches at fast and hot with a 1.08 V supply (results in `doc/crossings.rst`) |
 | `make characterise` | the table of lone-device gate current and noise |
 
+| `make model` | the model at the three corners, with its records (THD against level, noise contributors, wake time against the settle count, offset samples) in `build/model/` and `doc/model_records.md` |
+| `make flow` | the sequencer through the stock OpenROAD flow (`flow/`), with its cell count and run time |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` and the model |
+
 `crossings/passives.toml` adds corners of slow transistors with bcs passives and fast transistors
-with wcs passives, for `signoff sim` outside CI. `make model` and `make datasheet` are not built yet
-and say so.
+with wcs passives, for `signoff sim` outside CI.
 
 The design review is in `doc/design_review.rst`, and the design failures met so far, with their causes
 and fixes, are in `doc/design_notes.rst`.
