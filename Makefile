@@ -4,7 +4,7 @@ CONFIG := signoff/piewake.toml
 CORNER ?= tt_1v20_27
 JOBS ?= $(shell nproc)
 
-.PHONY: build test tt corners mc wake wake-counts crossings handover characterise layout layout-gds layout-rules model datasheet seq-bench seq-flow flow rtl-build own-tests
+.PHONY: build test tt corners mc wake wake-counts crossings handover overload characterise layout layout-gds layout-rules model datasheet seq-bench seq-flow flow rtl-build own-tests
 
 build: rtl-build layout-gds
 
@@ -12,6 +12,7 @@ include rtl/rtl.mk
 include layout/layout.mk
 include flow/flow.mk
 include model/model.mk
+include doc/datasheet.mk
 
 tt: build
 	$(SIGNOFF) sim $(CONFIG) idle function gain thd noise loop slew adaptive startup --corner tt_1v20_27 --samples 0 --out build/tt
@@ -25,7 +26,7 @@ wake-counts: build
 
 # fast and hot at low supply, outside the locked corners
 crossings: build
-	$(SIGNOFF) sim $(CONFIG) idle gain thd loop slew adaptive startup drift wake --corner ff_1v32_85 --at vdd=1.08 --samples 0 --out build/crossings
+	$(SIGNOFF) sim $(CONFIG) idle gain thd psr loop slew adaptive startup drift wake --corner ff_1v32_85 --at vdd=1.08 --samples 0 --out build/crossings
 
 # Every channel and block bench at the two outer corners, each corner in its own folder, with
 # the printed output kept beside it.
@@ -55,11 +56,15 @@ handover: build
 	@$(SIGNOFF) sim benches/cases.toml handover --corner $(CORNER) --out build/handover/$(CORNER) \
 		> build/handover/$(CORNER).txt 2>&1; status=$$?; cat build/handover/$(CORNER).txt; exit $$status
 
+# 100 mV tone for 5 ms, then silence, a listed case outside CI
+overload: build
+	@mkdir -p build/overload
+	@echo "$(SIGNOFF) sim benches/cases.toml overload --corner $(CORNER) --out build/overload/$(CORNER)"
+	@$(SIGNOFF) sim benches/cases.toml overload --corner $(CORNER) --out build/overload/$(CORNER) \
+		> build/overload/$(CORNER).txt 2>&1; status=$$?; cat build/overload/$(CORNER).txt; exit $$status
+
 characterise:
 	python3 doc/characterise.py
-
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 own-tests:
 	python3 -m unittest discover -s tests -p 'test_*.py'

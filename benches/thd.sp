@@ -18,10 +18,12 @@ if abs(ref_offset) > 0.05
   echo "void: ref more than 50 mV from 0.6 of the supply"
   quit 1
 end
-tran 1u 10m 0 1u
-meas tran out_peak max v(out) from=8m to=10m
-meas tran out_trough min v(out) from=8m to=10m
-echo "8e-3 2" > window.txt
+* 60 ms, because the rectified shift at in (time constant 11 ms at tt_1v20_27) and the stack's
+* high-pass (14 ms) still moved the THD by 14% at 10 ms
+tran 1u 60m 0 1u
+meas tran out_peak max v(out) from=58m to=60m
+meas tran out_trough min v(out) from=58m to=60m
+echo "58e-3 2" > window.txt
 wrdata thd.txt v(out) v(voc)
 .endc
 .end

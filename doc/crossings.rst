@@ -18,17 +18,18 @@ with the OTA extracted:
 row (bench)               limit        ss_rbcs_1v08_m20  ff_rwcs_1v32_85   ff_1v32_85 at
                                                                            1.08 V
 ========================= ============ ================= ================= ===============
-quiescent_current (idle)  120 uA       33.3              71.2              70.1
-power_down_current (idle) 2 uA         0.0033            0.548             0.485
-gain (gain)               19.5 to 20.5 20.17             20.08             20.01
-thd (thd)                 1 %          0.309             0.522             0.562
-ota_slew (slew)           1.5 V/us     2.16              3.45              2.70
-loop_stability (loop)     45 deg       62.3              60.5              61.2
-adaptive_gain (adaptive)  0.9          0.799             0.829             0.757
-bias_startup (startup)    50 us        0.267             0.161             0.101
-wake_drift (drift)        20 mV                                            17.5
-wake_settle (wake)        20 mV                                            0.77
-wake_tone (wake)          1 %                                              0.023
+quiescent_current (idle)  120 uA       33.7              71.7              70.6
+power_down_current (idle) 2 uA         0.0033            0.549             0.485
+gain (gain)               19.5 to 20.5 20.15             20.08             20.02
+thd (thd)                 1 %          0.276             0.508             0.540
+supply_rejection (psr)    40 dB        52.3              54.6              50.8
+ota_slew (slew)           1.5 V/us     2.15              3.40              2.81
+loop_stability (loop)     45 deg       61.4              61.3              62.0
+adaptive_gain (adaptive)  0.9          0.799             0.829             0.756
+bias_startup (startup)    50 us        0.268             0.161             0.101
+wake_drift (drift)        20 mV                                            13.2
+wake_settle (wake)        20 mV                                            2.63
+wake_tone (wake)          1 %                                              0.053
 ========================= ============ ================= ================= ===============
 
 Every row held at all three crossings, and every powered-down bench solved its operating point

@@ -275,9 +275,23 @@ A fully switched pair draining ``ref``
    gate current, and ``ref`` on its filter fell 0.15 V within 5 us at ss_1v08_m20, so A read 0.904.
    In the channel the pair switches fully only in fast settle, where the bypass holds ``ref`` on the
    divider. The bench now feeds ``inp`` from the divider's level through 29 kohm, and A reads 0.852,
-   0.820 and 0.813 as before. The same mechanism means that an overload which rails ``out`` in audio
-   can pull ``ref`` down, and ``ref`` then recovers only through its filter, which carries pA, or
-   at the next wake. No overload case has been simulated yet.
+   0.820 and 0.813 as before. In audio the loop keeps the pair near balance even when ``out`` rails.
+   A 1 kHz tone of 100 mV peak, five times the loudest input, for 5 ms moved ``ref`` by at most
+   0.79, 0.55 and 0.78 mV at tt, ss and ff (``make overload``, a listed case). ``out`` was still 44
+   and 81 mV from its rest 35 ms after the tone at tt and ss, while the stack recovers, and back at
+   ff.
+
+Operating points with mismatch at ss_1v08_m20
+   ``offset`` with its 30 mismatch samples at ss_1v08_m20 (outside CI, which runs it at
+   tt_1v20_27) lost 7 samples: plain Newton and every stepping failed, and the transient fallback
+   left ``ref`` near 14 mV and ``pbias`` at the supply, because in a transient both filters hold
+   what the supply ramp left on them. The bench now voids such a run. ngspice's plain Newton needed
+   more than its default 100 iterations to bring the pA nodes in. With itl1 at 500 in the options
+   every one of the 30 samples solves directly, and the 3-sigma band of the offset there is 8.4 to
+   16.0 mV.
+   Neither nodesets closer to the rest levels, nor dropping them, nor a first op in fast settle
+   helped. A PMOS diode from ``divref`` to ``ref`` as a clamp made the op fail even without
+   mismatch, and was removed.
 
 Feedback network and channel
 ----------------------------
@@ -421,3 +435,65 @@ THD window inside the high-pass start-up
    stack and Cf leaves a decaying offset whose time constant is near 2 ms at ff_1v32_85, so an 8 mV
    ramp in the window already read as about 1% THD. The bench now runs 10 ms and measures the last
    two cycles.
+
+Model
+-----
+
+The model (``model/piewake_model.py``) takes its parameters from block decks that its bench runs at
+the same corner: the channel without its OTA, the channel without its buffer, the feedback stack
+driven at the output swing, the buffer's gate node driven through the 5 pF source, a wake and, in
+``make model``, mismatch samples of the OTA block. Its
+gain agrees with the transistors within 0.013 dB at every corner, and its supply rejection within
+0.1 dB (56.1, 54.9 and 52.6 dB against the ``psr`` bench's 56.2, 54.9 and 52.6). Its THD at 20 mV
+reads 0.162, 0.273 and 0.713 %, against 0.174, 0.291 and 0.697 % from the channel's own transient
+after 60 ms (scratch runs of the ``thd`` deck, which now measures from 58 to 60 ms).
+
+Summing node from one run
+   Taken from the signal run alone, the parasitic at ``sum`` came out at -0.57 pF at tt_1v20_27,
+   because that run cannot tell a node capacitance from a coupling to a node that follows ``out``
+   (the stack's gates), and the OTA's gain of about 500 multiplies the error. It made the noise gain
+   5% wrong, which is several dB at the level of cancellation in the supply rejection. Unit currents
+   into ``sum`` and ``ref`` in two more ac runs fix the node's three admittances.
+
+Supply injection at ``sum`` hidden
+   The first model rebuilt ``out`` as ``ref`` times the noise gain plus the OTA's own term, which
+   drops the charge injected at ``sum``. It read 37 dB at every corner. The injection now comes
+   from the charge balance at ``sum`` in the supply run (0.166 pF equivalent at ff_1v32_85).
+
+False root in the distortion
+   The charge balance searched ±50 mV of differential input, far outside the OTA curve's fitted
+   range, and found a second root (0.013% at ff_1v32_85). The search stays inside the fitted range.
+
+Stack distortion is a charge
+   The stack's gates follow ``out`` through their bootstrap capacitors only in the audio band, so a
+   DC sweep of the stack holds them fixed and misses its distortion. At 1 kHz the distortion is
+   mostly a nonlinear charge, 90 degrees from what a resistive curve gives. The stack is driven
+   at 1 kHz at the model's own output swing and fitted as a charge curve plus a current curve. The
+   curves hold only at their drive's amplitude, so the records reuse the 20 mV curves at every
+   level and say so. With the gate node below, the model reads 7, 6 and 2% off the settled
+   channel. The rest is in the OTA and stack part: under the real ``out`` waveform, which settles
+   2.1 mV above rest, the stack's H2 and H3 are 4 and 7% above the curves fitted at rest.
+
+Gate-node distortion
+   The follower's DC sweep drives ``in`` from a source. At 1 kHz the 5 pF source carries the gate
+   element's nonlinear current, so ``in`` itself distorts: HD2 is 0.12% at tt_1v20_27 against
+   0.006% from the follower's curve. It sits about 80 degrees from a memoryless term, so it turns
+   the channel's HD2 more than it adds to it (THD up 13% at ss and 19% at ff). A 1 kHz drive of the
+   buffer block's ``in`` gives charge and current curves, and the model solves the node against the
+   source. The model's HD2 at ``in`` matches the channel's within 0.3% at every corner.
+
+DC shift at ``in``
+   The gate element rectifies, and ``in`` settles 3.5 mV above rest at tt_1v20_27. Passed through
+   to ``out`` it moved the operating point 36 mV along the OTA's curve. Cin passes no DC, so the
+   model removes ``bufout``'s mean.
+
+THD window inside the rectified shift
+   The ``thd`` deck measured from 8 to 10 ms. From the operating point, ``in`` climbs by about 3 mV
+   (time constant 11 ms at tt_1v20_27) and the stack's high-pass brings ``out`` back with 14 ms, so
+   at 10 ms ``out`` sat 8.6 mV below rest and the THD read 0.202% against 0.174% settled. The deck
+   now runs 60 ms and measures the last two cycles.
+
+Wake time counted before release
+   The first wake figure counted the level held in fast settle as settled, and gave 11.7 us at
+   tt_1v20_27, before ``settle`` falls at 103 us. The gain is the audio gain only once ``settle``
+   falls, so the wake time now starts no earlier than the release.

@@ -224,7 +224,8 @@ on its own after it was built, at the worst corners with the real loads.
    * - B4
      - The source's gm is 0.12 of the follower's, against at most a tenth.
      - low
-     - Kept, because its noise is 1.5 uVrms at the input at tt_1v20_27 and 2.2 at ff_1v32_85.
+     - Kept, because its noise was 1.5 uVrms at the input at tt_1v20_27 and 2.2 at ff_1v32_85. The
+       supply filters later made the source 4u/1u, and its noise is now 3.7, 3.5 and 6.4 uVrms (P5).
      - Bench ``noise`` (group buffer_source).
 
 Review of the supply filters
@@ -258,9 +259,10 @@ at every corner and at the ff crossing on a 1.08 V supply.
        ``out`` against ``ref`` passed it, and gain read -48 dB. A transient from that state brings
        ``ref`` back within 3 s, so it is no latch.
      - medium
-     - abstol stays at its default, where every bench solves directly at every corner. Every bench
-       that starts from an audio op also voids a run whose ``ref`` is more than 50 mV from 0.6 of the
-       supply (a good op is within 14 mV).
+     - abstol stays at its default. Plain Newton needed more than its default 100 iterations on the
+       pA nodes, and with mismatch at ss_1v08_m20 it failed for 7 of 30 samples; itl1 is now 500, and
+       all 30 solve directly. Every bench that starts from an audio op also voids a run whose ``ref``
+       is more than 50 mV from 0.6 of the supply (a good op is within 14 mV).
      - Benches ``gain``, ``psr``, ``noise``, ``thd``, ``loop``, ``offset`` and ``slew``.
    * - P3
      - ``offset`` measured from ``ref``, which now sits 4 to 8 mV under the divider's tap. The

@@ -8,14 +8,20 @@ OTA extracted. The figures below are its record (``signoff sim signoff/piewake.t
 =============================== =========== ============== ======== ================ =======
 row                             corner      range          sigma    judged as        limit
 =============================== =========== ============== ======== ================ =======
-output_offset (stretch)         tt_1v20_27  20.2 to 28.7   1.39     28.8 mV, 3 sigma within
-                                            mV             mV       about the mean   30 mV
-adaptive_gain_mismatch          tt_1v20_27  0.819 to 0.875 0.0106   worst sample     0.9
-adaptive_gain_mismatch          ss_1v08_m20 0.786 to 0.851 0.0112   worst sample     0.9
-adaptive_gain_mismatch          ff_1v32_85  0.794 to 0.832 0.0069   worst sample     0.9
+output_offset (stretch)         tt_1v20_27  17.0 to 25.9   1.39     17.4 to 25.7 mV, within
+                                            mV             mV       3 sigma about    30 mV
+                                                                    the mean
+adaptive_gain_mismatch          tt_1v20_27  0.820 to 0.878 0.0100   worst sample     0.9
+adaptive_gain_mismatch          ss_1v08_m20 0.788 to 0.853 0.0115   worst sample     0.9
+adaptive_gain_mismatch          ff_1v32_85  0.796 to 0.830 0.0064   worst sample     0.9
 =============================== =========== ============== ======== ================ =======
 
-Every sample of A stays below 0.9. The worst is 0.875 at tt_1v20_27, where the spread's sigma is
-0.011. The offset is mostly systematic. Its mean of about 24.6 mV is the drop of the input
+Every sample of A stays below 0.9. The worst is 0.878 at tt_1v20_27, where the spread's sigma is
+0.010. The offset is measured from the divider's tap ``divref``, because ``ref`` now sits a few mV
+below it on its filter. It is mostly systematic. Its mean of about 21.6 mV is the drop of the input
 pair's gate current across the feedback stack (see the drift notes), and mismatch adds 1.4 mV of
 sigma on top.
+
+``offset`` with 30 samples at ss_1v08_m20 (``signoff sim``, outside ``make mc``) gives a 3-sigma band
+of 8.4 to 16.0 mV. Before the options raised ngspice's iteration limit, 7 of those samples found no
+operating point (Design notes, Supply rejection).

@@ -39,6 +39,21 @@ def main():
     blocks.run_ngspice(wake, folder / "model_wake.log", fallback=True)
 
     results = blocks.read_results(folder, probes, corner, cells)
+
+    # stack and gate node driven at the model's own swings for the THD level
+    p = model.check_parameters(results["parameters"])
+    swing = THD_AMPLITUDE * abs(model.channel_gain(1e3, p))
+    stack = folder / "model_stack.sp"
+    stack.write_text(blocks.stack_deck(header, netlist_path, cells, results["rest"], swing))
+    blocks.run_ngspice(stack, folder / "model_stack.log")
+    results["stack_drive"] = blocks.read_stack(folder / "stack_drive.raw", results["rest"]["out"])
+
+    swing = THD_AMPLITUDE * abs(model.input_divider(1e3, p["c_source"], p["c_node"], p["g_node"]))
+    gate = folder / "model_gate.sp"
+    gate.write_text(blocks.gate_deck(header, netlist_path, channel, results["rest"], swing))
+    blocks.run_ngspice(gate, folder / "model_gate.log")
+    results["gate_drive"] = blocks.read_gate(folder / "gate_drive.raw", results["rest"]["in"])
+
     samples = int(os.environ.get("MODEL_OFFSET_SAMPLES", "0"))
     paths = []
     for seed in range(1, samples + 1):
@@ -50,6 +65,8 @@ def main():
     if paths:
         results["offset"] = blocks.read_offset(paths)
 
+    paths = model.supply_paths(1e3, model.check_parameters(results["parameters"]))
+    results["supply_paths_1k"] = {name: blocks.pair(value) for name, value in paths.items()}
     (folder / "params.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
     figures = evaluate(results)
     for name, value in figures.items():
@@ -64,7 +81,9 @@ def evaluate(results):
                "transistor_gain_db": results["transistor_gain_db"]}
 
     follower, ota = blocks.transfer_curves(results)
-    figures["thd_pct"] = model.thd_pct(model.channel_period(THD_AMPLITUDE, p, follower, ota))
+    stack = blocks.stack_curves(results)
+    gate = blocks.gate_curves(results)
+    figures["thd_pct"] = model.thd_pct(model.channel_period(THD_AMPLITUDE, p, follower, ota, stack, gate))
 
     spectra = results["noise"]
     frequency = np.asarray(spectra["frequency"])

@@ -1,5 +1,6 @@
 """Block simulations that give the model its parameters, and the reading of their results."""
 
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -255,6 +256,8 @@ def block_instance(prefix, cell, channel, nets):
 
 
 LOAD = "cap_cmim w=81.6u l=81.6u"
+# current probes of ref and sum, at the decades of the signal run up to 1 kHz
+PROBE_SWEEP = "dec 1 1 1k"
 
 
 def small_signal_decks(header_text, netlist_path, channel, probes):
@@ -296,13 +299,19 @@ def small_signal_decks(header_text, netlist_path, channel, probes):
     lines += [block_instance("b", "model_ota_block", channel,
                              {"vdd": "b_vdd", "vss": "0", "in": "0", summing: "b_sum", bufout: "b_bufout"}),
               f"xb_load b_out 0 {LOAD}",
+              "ib_ref 0 b_ref dc 0 ac 0", "ib_sum 0 b_sum dc 0 ac 0",
               # No hint on ref: 5 mV off its rest it sent the op at ss_1v08_m20 to a false state.
               ".nodeset v(b_out)={0.6*vdd} v(b_sum)={0.6*vdd}"]
+    nodes = "v(b_bufout) v(b_sum) v(b_out) v(b_ref)"
     lines += [".control", "set filetype=ascii", "op", f"write op_ota.raw {' '.join(probes.of('ota'))}",
-              "ac dec 10 1 1meg", "write ac_ota.raw v(b_bufout) v(b_sum) v(b_out) v(b_ref)",
+              "ac dec 10 1 1meg", f"write ac_ota.raw {nodes}",
               "alter vb_drive ac = 0", "alter vb_supply ac = 1",
-              "ac dec 10 1 1meg", "write ac_ota_supply.raw v(b_vdd) v(b_ref) v(b_sum) v(b_out)",
-              "alter vb_supply ac = 0", "alter vb_drive ac = 1",
+              "ac dec 10 1 1meg", f"write ac_ota_supply.raw v(b_vdd) {nodes}",
+              "alter vb_supply ac = 0", "alter ib_ref ac = 1",
+              f"ac {PROBE_SWEEP}", f"write ac_ota_ref.raw {nodes}",
+              "alter ib_ref ac = 0", "alter ib_sum ac = 1",
+              f"ac {PROBE_SWEEP}", f"write ac_ota_sum.raw {nodes}",
+              "alter ib_sum ac = 0", "alter vb_drive ac = 1",
               "noise v(b_out) vb_drive dec 10 20 20k 1", "setplot previous", "write noise_ota.raw all",
               ".endc", ".end"]
     decks["ota"] = lines
@@ -319,6 +328,14 @@ FOLLOWER_SWEEP = (-0.15, 0.2, 0.001)
 OTA_SWEEP = (-0.0015, 0.0015, 4)
 RAMP_START_MS = 0.1
 RAMP_END_MS = 2.1
+# stack drive at 1 kHz, its last periods read as the thd bench reads out
+STACK_END_MS = 10.0
+STACK_STEP_US = 2
+STACK_PERIODS = 2
+STACK_POINTS = 1000
+# gate node drive at 1 kHz, read as the stack drive is
+GATE_END_MS = 4.0
+GATE_STEP_US = 2
 
 
 def own_instance(name, cells, cell, nets, prefix):
@@ -363,6 +380,78 @@ def transfer_deck(header_text, netlist_path, channel, rest, cells):
               f"tran {ota_step}u {RAMP_END_MS}m", "write ota_ramp.raw v(e_ref) v(e_sum) v(e_out)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def stack_deck(header_text, netlist_path, cells, rest, amplitude):
+    """The feedback network on its own bias, bufout and sum held at their rest, out driven by a 1 kHz sine.
+
+    A DC sweep would miss the gate bootstrap, which only acts at audio frequencies, and at 1 kHz the
+    stack's distortion is mostly a charge, its harmonics in quadrature with those of a resistor. The
+    gates' response to out is not linear in its amplitude, so the drive is the output swing of the
+    level that is judged. The hold current of sum is the current through Cf and the stack.
+    """
+    lines = ["* Piewake model: feedback stack driven at 1 kHz"]
+    lines += header_lines(header_text, netlist_path)
+    lines += supply("f") + controls("f")
+    lines += [f"vf_bufout f_bufout 0 dc {rest['bufout']:.6f}", f"vf_sum f_sum 0 dc {rest['sum']:.6f}",
+              f"vf_out f_out 0 dc {rest['out']:.6f} sin({rest['out']:.6f} {amplitude:.6f} 1k)",
+              own_instance("f_bias", cells, "piewake_bias", {"vdd": "f_vdd", "vss": "0"}, "f"),
+              own_instance("f_feedback", cells, "piewake_feedback",
+                           {"vdd": "f_vdd", "vss": "0", "bufout": "f_bufout", "sum": "f_sum", "out": "f_out"}, "f"),
+              ""]
+    lines += [".control", "set filetype=ascii", f"tran {STACK_STEP_US}u {STACK_END_MS}m 0 {STACK_STEP_US}u",
+              "write stack_drive.raw v(f_out) i(vf_sum)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gate_deck(header_text, netlist_path, channel, rest, amplitude):
+    """The buffer block with in driven by a 1 kHz sine about its rest, sum and out held at ref's level.
+
+    The follower's DC sweep drives in from a source, so it sees none of the current that the gate
+    element and the follower's gate draw. At 1 kHz the source capacitance has to carry that current,
+    and in itself distorts (0.12% of HD2 at tt_1v20_27 and 0.57% at ff_1v32_85 in signoff sim model,
+    against 0.006% from the follower's DC curve). The drive's current is that of everything on in.
+    """
+    summing = channel.net("piewake_ota", "inn")
+    bufout = channel.net("piewake_buffer", "out")
+    lines = ["* Piewake model: gate node driven at 1 kHz"]
+    lines += header_lines(header_text, netlist_path)
+    lines += [f".include {CHANNEL}", block_subcircuits(channel)]
+    lines += supply("g") + controls("g")
+    lines += [f"vg_in g_in 0 dc {rest['in']:.6f} sin({rest['in']:.6f} {amplitude:.6f} 1k)", "vg_hold g_hold 0 {0.6*vdd}"]
+    lines += [block_instance("g", "model_buffer_block", channel,
+                             {"vdd": "g_vdd", "vss": "0", "out": "g_hold", summing: "g_hold", bufout: "g_bufout"}), ""]
+    lines += [".control", "set filetype=ascii", "save v(g_in) i(vg_in)",
+              f"tran {GATE_STEP_US}u {GATE_END_MS}m 0 {GATE_STEP_US}u",
+              "write gate_drive.raw v(g_in) i(vg_in)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_drive(path, end_ms, node, source, rest):
+    """A drive's last periods on an even grid: the node's change from rest and the current into it."""
+    run = read_raw(path)
+    time = vector(run, "time")
+    start = end_ms * 1e-3 - STACK_PERIODS * 1e-3
+    if time[0] > start or time[-1] < end_ms * 1e-3 * (1 - 1e-9):
+        raise ValueError(f"{Path(path).name} does not cover its window")
+    grid = start + np.arange(STACK_PERIODS * STACK_POINTS) * 1e-3 / STACK_POINTS
+    return {"time": list(map(float, grid - start)),
+            "voltage": list(map(float, np.interp(grid, time, vector(run, f"v({node})")) - rest)),
+            "current": list(map(float, np.interp(grid, time, vector(run, f"i({source})"))))}
+
+
+def read_stack(path, rest_out):
+    """The stack drive: voltage across the stack and the current into sum."""
+    return read_drive(path, STACK_END_MS, "f_out", "vf_sum", rest_out)
+
+
+def read_gate(path, rest_in):
+    """The gate node drive: in's change from rest and the current into in.
+
+    ngspice gives a source's current into its positive pin, so the current into in is its negative."""
+    drive = read_drive(path, GATE_END_MS, "g_in", "vg_in", rest_in)
+    drive["current"] = [-value for value in drive["current"]]
+    return drive
 
 
 def wake_deck(header_text, netlist_path, bias_nets):
@@ -554,7 +643,16 @@ def read_results(folder, probes, corner, cells):
         signal.update(run)
     for name in ("buffer", "ota"):
         supply.update(read_raw(folder / f"ac_{name}_supply.raw"))
+    probed = {name: read_raw(folder / f"ac_ota_{name}.raw") for name in ("ref", "sum")}
     frequency = np.real(vector(signal, "frequency"))
+    if not np.allclose(np.real(vector(supply, "frequency")), frequency):
+        raise ValueError("the ac runs have different frequencies")
+    probe_frequency = np.real(vector(probed["ref"], "frequency"))
+    if not np.allclose(np.real(vector(probed["sum"], "frequency")), probe_frequency):
+        raise ValueError("the probe runs have different frequencies")
+    probe_points = [int(np.argmin(np.abs(frequency - f))) for f in probe_frequency]
+    if not np.allclose(frequency[probe_points], probe_frequency, rtol=1e-6):
+        raise ValueError("the probe runs' frequencies are not among the signal run's")
     omega = 2 * np.pi * frequency
     mic = mic_source_capacitance()
 
@@ -565,24 +663,32 @@ def read_results(folder, probes, corner, cells):
     g_node = float(np.real(admittance[0]))
     buffer_gain = at_frequency(frequency, bufout / vin, AT_1K)
 
-    # summing node: stack conductance and parasitic capacitance from the charge balance
-    c_in = sum(level(name) for name in probes.c_in)
-    c_f = sum(level(name) for name in probes.c_f)
-    vb, vs, vo, vr = (vector(signal, name) for name in ("v(b_bufout)", "v(b_sum)", "v(b_out)", "v(b_ref)"))
-    rest = -1j * omega * (c_in * (vb - vs) + c_f * (vo - vs))
-    conductance, capacitance = balance_sum(omega, vo - vs, vs, rest)
-    g_stack = float(conductance[0])
-    c_sum = float(at_frequency(frequency, capacitance, AT_1K))
+    # summing node: Cin, the feedback admittance and the node's own, from three runs of the OTA block
+    nodes = ("v(b_bufout)", "v(b_sum)", "v(b_out)", "v(b_ref)")
+    vb, vs, vo, vr = (vector(signal, name) for name in nodes)
+    runs = [[vector(signal, name)[probe_points] for name in nodes[:3]]]
+    runs += [[vector(probed[run], name) for name in nodes[:3]] for run in ("ref", "sum")]
+    y_in, y_feedback, y_node = solve_sum_node(*runs)
+    s_probe = 2j * np.pi * probe_frequency
+    c_in = float(np.real(at_frequency(probe_frequency, y_in / s_probe, AT_1K)))
+    c_f = float(np.real(at_frequency(probe_frequency, y_feedback / s_probe, AT_1K)))
+    c_sum = float(np.real(at_frequency(probe_frequency, y_node / s_probe, AT_1K)))
+    g_stack = float(np.real(y_feedback[0]))
     loop = vo / (vr - vs)
     a0, pole, fit_error = fit_single_pole(frequency, loop, 100.0, 100e3)
 
-    # supply paths at 1 kHz
+    # supply: each input's charge from the supply, ref's impedance, the OTA's own term and the buffer
     a_vdd, b_vdd = vector(supply, "v(a_vdd)"), vector(supply, "v(b_vdd)")
     to_bufout = at_frequency(frequency, vector(supply, "v(a_bufout)") / a_vdd, AT_1K)
-    to_ref = at_frequency(frequency, vector(supply, "v(b_ref)") / b_vdd, AT_1K)
+    rippled = [at_frequency(frequency, vector(supply, name) / b_vdd, AT_1K) for name in nodes]
+    y_in, y_feedback, y_node = (at_frequency(probe_frequency, value, AT_1K) for value in (y_in, y_feedback, y_node))
+    injected_sum = -(y_in * (rippled[0] - rippled[1]) + y_feedback * (rippled[2] - rippled[1]) - y_node * rippled[1])
+    c_supply_sum = injected_sum / (2j * np.pi * AT_1K)
+    ref_impedance = at_frequency(probe_frequency, vector(probed["ref"], "v(b_ref)"), AT_1K)
+    c_supply_ref = rippled[3] / (ref_impedance * 2j * np.pi * AT_1K)
+    y_ref = 1 / ref_impedance
     loop_1k = at_frequency(frequency, loop, AT_1K)
-    ota_own = (vector(supply, "v(b_out)") - loop_1k * (vector(supply, "v(b_ref)") - vector(supply, "v(b_sum)"))) / b_vdd
-    to_ota = at_frequency(frequency, ota_own, AT_1K)
+    to_ota = rippled[2] - loop_1k * (rippled[3] - rippled[1])
 
     transistor = at_frequency(frequency, vector(signal, "v(out)") / vector(signal, "v(voc)"), AT_1K)
     gate_in = sum(abs(level(name)) for name in probes.gate_in)
@@ -595,7 +701,9 @@ def read_results(folder, probes, corner, cells):
         "c_source": mic, "c_node": c_node, "g_node": g_node, "buffer_gain": pair(buffer_gain),
         "gate_current_in": gate_in, "c_in": c_in, "c_f": c_f, "c_sum": c_sum, "g_stack": g_stack,
         "open_loop_dc": a0, "open_loop_pole": pole, "gate_current_sum": gate_sum,
-        "supply_to_bufout": pair(to_bufout), "supply_to_ref": pair(to_ref), "supply_to_ota": pair(to_ota),
+        "supply_to_bufout": pair(to_bufout), "supply_to_ota": pair(to_ota),
+        "c_supply_sum": pair(c_supply_sum), "c_supply_ref": pair(c_supply_ref),
+        "g_ref": float(np.real(y_ref)), "c_ref": float(np.imag(y_ref) / (2 * np.pi * AT_1K)),
         "sync_us": SYNC_US, "bias_us": wake["bias_us"], "follow_us": wake["follow_us"], "release_before": wake["before"],
         "release_after": wake["after"], "out_final": level("v(out)"),
     }
@@ -607,6 +715,7 @@ def read_results(folder, probes, corner, cells):
         "corner": corner["corner"], "parameters": parameters,
         "transistor_gain_db": float(20 * np.log10(abs(transistor))),
         "open_loop_fit_error": fit_error,
+        "drawn": {"c_in": sum(level(name) for name in probes.c_in), "c_f": sum(level(name) for name in probes.c_f)},
         "rest": {"in": level("v(a_in)"), "bufout": level("v(a_bufout)"), "out": level("v(b_out)"),
                  "ref": level("v(b_ref)"), "sum": level("v(b_sum)")},
         "follower_dc": {"in": list(map(float, vector(follower, "v(d_in)"))),
@@ -644,14 +753,24 @@ def mic_source_capacitance():
     return spice_number(found[0][3])
 
 
-def balance_sum(omega, across_feedback, summing, rest):
-    """Conductance G and capacitance C that solve G (vo - vs) - j w C vs = rest at every frequency."""
-    conductance, capacitance = np.empty(omega.size), np.empty(omega.size)
-    for index, w in enumerate(omega):
-        d, v, r = across_feedback[index], summing[index], rest[index]
-        matrix = np.array([[d.real, w * v.imag], [d.imag, -w * v.real]])
-        conductance[index], capacitance[index] = np.linalg.solve(matrix, [r.real, r.imag])
-    return conductance, capacitance
+def solve_sum_node(signal, probed_ref, probed_sum):
+    """Admittances of the summing node (to bufout, to out and to ground) at every frequency.
+
+    Each run is (vb, vs, vo), the responses of bufout, sum and out. In the signal run and the run with a
+    unit current into ref no current enters sum from outside, in the third a unit current does. Their
+    charge balances, Yin (vb - vs) + Yf (vo - vs) - Yn vs + i = 0, fix the three admittances. One run
+    alone cannot tell a node capacitance from a coupling to a node that follows out, such as the stack's
+    gates, and gave about -1 pF at ff_1v32_85.
+    """
+    runs = [[np.asarray(value, dtype=complex) for value in run] for run in (signal, probed_ref, probed_sum)]
+    size = runs[0][0].size
+    admittances = np.empty((3, size), dtype=complex)
+    for index in range(size):
+        matrix = np.array([[vb[index] - vs[index], vo[index] - vs[index], -vs[index]] for vb, vs, vo in runs])
+        if abs(np.linalg.det(matrix)) == 0 or np.linalg.cond(matrix) > 1e12:
+            raise ValueError("the three ac runs of the OTA block do not fix the summing node")
+        admittances[:, index] = np.linalg.solve(matrix, [0.0, 0.0, -1.0])
+    return admittances[0], admittances[1], admittances[2]
 
 
 def fit_single_pole(frequency, gain, low, high):
@@ -747,6 +866,31 @@ def transfer_curves(results):
     vd_rest = float(np.interp(rest["out"], out[inside], differential[inside]))
     ota = fit_curve(differential[inside], out[inside], vd_rest, np.ptp(differential[inside]))
     return follower, ota
+
+
+def read_params(path):
+    """The model bench's params.json. A missing or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is garbled: {error}") from None
+
+
+def stack_curves(results):
+    """The feedback stack's charge and current against the voltage across it, from its 1 kHz drive."""
+    from piewake_model import fit_charge_current
+    drive = results["stack_drive"]
+    return fit_charge_current(drive["time"], drive["voltage"], drive["current"])
+
+
+def gate_curves(results):
+    """Charge and current of everything on in against in's change from rest, from its 1 kHz drive."""
+    from piewake_model import fit_charge_current
+    drive = results["gate_drive"]
+    return fit_charge_current(drive["time"], drive["voltage"], drive["current"])
 
 
 def read_offset(paths):

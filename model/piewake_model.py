@@ -14,7 +14,7 @@ PARAMETERS = (
     "temp_c", "vdd",
     "c_source", "c_node", "g_node", "buffer_gain", "gate_current_in",
     "c_in", "c_f", "c_sum", "g_stack", "open_loop_dc", "open_loop_pole", "gate_current_sum",
-    "supply_to_bufout", "supply_to_ref", "supply_to_ota",
+    "supply_to_bufout", "supply_to_ota", "c_supply_sum", "c_supply_ref", "g_ref", "c_ref",
     "sync_us", "bias_us", "follow_us", "release_before", "release_after", "out_final",
 )
 
@@ -37,7 +37,7 @@ def check_parameters(parameters):
         if not np.isfinite(value):
             raise ValueError(f"model parameter {name} is not finite")
         checked[name] = value
-    for name in ("c_source", "c_node", "c_in", "c_f", "g_node", "g_stack", "open_loop_dc", "open_loop_pole"):
+    for name in ("c_source", "c_node", "c_in", "c_f", "c_ref", "g_node", "g_stack", "open_loop_dc", "open_loop_pole"):
         if checked[name].real <= 0:
             raise ValueError(f"model parameter {name} must be positive")
     return checked
@@ -116,10 +116,23 @@ def supply_rejection_db(signal_gain, paths):
     return float(db(abs(signal_gain) / abs(supply)))
 
 
+def ref_impedance(frequency, p):
+    """ref's impedance with the OTA's input on it: the filter and its capacitors."""
+    return 1 / (p["g_ref"] + laplace(frequency) * p["c_ref"])
+
+
 def supply_paths(frequency, p):
-    """out per unit of supply, through ref, through the buffer and through the OTA itself."""
+    """out per unit of supply, path by path.
+
+    Each input takes a charge from the supply (the input pair's overlap to its diode node, at ref also
+    the balance capacitor and the divider through the filter), given as an equivalent capacitance.
+    At ref it makes a voltage on ref's impedance that the noise gain carries to out. At sum it reaches
+    out through the feedback network. The two have opposite signs and nearly cancel.
+    """
+    s = laplace(frequency)
     return {
-        "ref": p["supply_to_ref"] * noise_gain(frequency, p),
+        "ref": s * p["c_supply_ref"] * ref_impedance(frequency, p) * noise_gain(frequency, p),
+        "sum": s * p["c_supply_sum"] * sum_transimpedance(frequency, p),
         "buffer": p["supply_to_bufout"] * feedback_gain(frequency, p),
         "ota": p["supply_to_ota"] * ota_supply_gain(frequency, p),
     }
@@ -191,32 +204,130 @@ def fit_curve(x, y, centre, span, degree=7):
     return Polynomial.fit(x[inside] - centre, y[inside], degree)
 
 
-def channel_period(amplitude, p, follower, ota, points=512):
-    """out over one period of a sine of amplitude at the open-circuit voltage, from the DC transfers.
+def fit_charge_current(time, voltage, current, degree=7):
+    """Charge and current of an element against the voltage across it, from a periodic drive.
+
+    current is fitted as dQ(v)/dt + I(v) with polynomials Q and I of v, over whole periods. Q has no
+    constant term. Over one sine the pair can follow any periodic current up to the degree, so the
+    curves hold at the drive's own amplitude only. A fit that leaves more than a tenth of the current's
+    distortion unexplained (a drift, a higher harmonic) fails. Returns (Q, I), each a Polynomial in volts.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (time.size == voltage.size == current.size) or time.size < 8 * (degree + 1):
+        raise ValueError("the drive has too few or unequal samples")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))) or np.any(np.diff(time) <= 0):
+        raise ValueError("the drive has non-finite samples or falling time")
+    span = float(np.max(np.abs(voltage)))
+    if span <= 0:
+        raise ValueError("the element was not driven")
+
+    x = voltage / span
+    rate = np.gradient(x, time)
+    charge_columns = [k * x ** (k - 1) * rate for k in range(1, degree + 2)]
+    current_columns = [x ** k for k in range(degree + 1)]
+    basis = np.stack(charge_columns + current_columns, axis=1)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, current, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("the drive cannot tell charge from current")
+
+    # distortion: what a linear capacitance and conductance leave
+    linear = basis[:, [0, degree + 1, degree + 2]]
+    linear_fit, *_ = np.linalg.lstsq(linear, current, rcond=None)
+    distortion = np.std(current - linear @ linear_fit)
+    residual = np.std(current - basis @ coefficients)
+    if residual > 0.1 * distortion and residual > 1e-4 * np.std(current):
+        raise ValueError(f"the curves leave {residual:.3g} A of {distortion:.3g} A of distortion current")
+    domain = [-span, span]
+    charge = Polynomial(np.concatenate([[0.0], coefficients[:degree + 1]]), domain=domain, window=[-1, 1])
+    return charge, Polynomial(coefficients[degree + 1:], domain=domain, window=[-1, 1])
+
+
+def gate_node_period(amplitude, c_source, gate, points=512, frequency=1e3):
+    """in, as its change from rest, over one period of a sine of amplitude at the open-circuit voltage.
+
+    gate is the (charge, current) pair of fit_charge_current for everything on in. The source
+    capacitance's current, Cs d(voc - v)/dt = dQ(v)/dt + I(v), is balanced harmonic by harmonic
+    around the curves' linear parts. The source passes no DC, so in moves until I's mean is zero.
+    """
+    charge_curve, current_curve = gate
+    c_node = charge_curve.deriv()(0.0)
+    g_node = current_curve.deriv()(0.0)
+    if c_node + c_source <= 0 or g_node <= 0:
+        raise ValueError("the gate node's curves have no positive capacitance and conductance at rest")
+    omega = 2 * math.pi * frequency * np.arange(points // 2 + 1)
+    source = np.fft.rfft(amplitude * np.sin(2 * math.pi * np.arange(points) / points))
+    linear = 1j * omega * (c_source + c_node) + g_node
+
+    v = np.fft.irfft(1j * omega * c_source * source / linear, points)
+    for _ in range(100):
+        charge = np.fft.rfft(charge_curve(v) - c_node * v)
+        current = np.fft.rfft(current_curve(v) - g_node * v)
+        updated = np.fft.irfft((1j * omega * (c_source * source - charge) - current) / linear, points)
+        change = np.max(np.abs(updated - v))
+        v = updated
+        if change < 1e-12 * max(amplitude, 1e-3):
+            return v
+    raise ValueError("the gate node did not converge on its curves")
+
+
+def channel_period(amplitude, p, follower, ota, stack=None, gate=None, points=512):
+    """out over one period of a sine of amplitude at the open-circuit voltage, from the large-signal curves.
 
     follower gives the change of bufout for a change of in. ota gives the change of out for a change of
-    ref minus sum. Charge at the summing node, Cin dbufout + Cf dout + (Cin + Cf + Csum) dvd = 0, is
-    solved sample by sample. The stack carries about a hundredth of the feedback current at 1 kHz, so
-    it is left out.
+    ref minus sum. stack, when given, is the (charge, current) pair of fit_charge_current for the
+    feedback stack, and gate the same for the gate node (else in is the linear divider). Charge at the
+    summing node, Cin dbufout + Cf dout + (Cin + Cf + Csum) dvd + q(dout + dvd) + the integral of
+    i(dout + dvd) = 0, is solved sample by sample, where q and i are the stack's curves without their
+    linear charge. The stack's mean current is left to the loop, which moves out's level until it is zero.
     """
-    phase = 2 * math.pi * np.arange(points) / points
-    divider = abs(input_divider(1e3, p["c_source"], p["c_node"], p["g_node"]))
-    bufout = follower(divider * amplitude * np.sin(phase)) - follower(0.0)
+    if gate is None:
+        phase = 2 * math.pi * np.arange(points) / points
+        divider = abs(input_divider(1e3, p["c_source"], p["c_node"], p["g_node"]))
+        gate_node = divider * amplitude * np.sin(phase)
+    else:
+        gate_node = gate_node_period(amplitude, p["c_source"], gate, points)
+    # Cin passes no DC, and the gate node's own shift would move out along the OTA's curve
+    bufout = follower(gate_node)
+    bufout -= np.mean(bufout)
     total = p["c_in"] + p["c_f"] + p["c_sum"]
     rest = ota(0.0)
-    window = 0.05
+    # The OTA's curve is a fit over its ramp alone, and outside it a second root was found at ff_1v32_85.
+    low, high = max(-0.05, float(ota.domain[0])), min(0.05, float(ota.domain[1]))
+
+    if stack is None:
+        stack = (Polynomial([0.0]), Polynomial([0.0]))
+    charge_curve, current_curve = stack
+    linear_charge = charge_curve.deriv()(0.0)
 
     def balance(vd, charge):
-        return charge + p["c_f"] * (ota(vd) - rest) + total * vd
+        out = ota(vd) - rest
+        across = out + vd
+        return charge + p["c_f"] * out + total * vd + charge_curve(across) - linear_charge * across
 
-    out = np.empty(points)
-    for index, step in enumerate(bufout):
-        charge = p["c_in"] * step
-        if balance(-window, charge) * balance(window, charge) > 0:
-            raise ValueError("the OTA's transfer does not balance the summing node within 50 mV")
-        vd = optimize.brentq(balance, -window, window, args=(charge,), xtol=1e-15)
-        out[index] = ota(vd) - rest
-    return out
+    def solve(charges):
+        vd = np.empty(points)
+        for index, charge in enumerate(charges):
+            if balance(low, charge) * balance(high, charge) > 0:
+                raise ValueError("the OTA's transfer does not balance the summing node within its ramp")
+            vd[index] = optimize.brentq(balance, low, high, args=(charge,), xtol=1e-15)
+        return vd
+
+    signal_charge = p["c_in"] * bufout
+    vd = solve(signal_charge)
+
+    harmonic = np.arange(points // 2 + 1)
+    for _ in range(50):
+        flow = np.fft.rfft(current_curve(ota(vd) - rest + vd))
+        flow[0] = 0.0
+        flow[1:] /= 1j * harmonic[1:] * 2 * math.pi * 1e3
+        updated = solve(signal_charge + np.fft.irfft(flow, points))
+        change = np.max(np.abs(ota(updated) - ota(vd)))
+        vd = updated
+        if change < 1e-9:
+            return ota(vd) - rest
+    raise ValueError("the stack's current did not converge at the summing node")
 
 
 # Wake
@@ -245,11 +356,13 @@ def tau_loop_us(p):
 
 
 def wake_us(settle_count, p, tolerance=0.02, end_us=1000.0, step_us=0.01):
-    """Time after enable from which the output stays within tolerance of its level at end_us."""
+    """Time after enable from which the gain is the audio gain and the output stays within tolerance
+    of its level at end_us. The gain is there only once settle falls, so the count sets the floor."""
     times = np.arange(0.0, end_us + step_us / 2, step_us)
     trace = wake_trace(times, settle_count, p)
     outside = ~(np.abs(trace - trace[-1]) <= tolerance)
     if outside[-1]:
         raise ValueError("the output has no level at the end of the window")
     last = np.flatnonzero(outside)
-    return float(times[last[-1] + 1]) if last.size else 0.0
+    settled = float(times[last[-1] + 1]) if last.size else 0.0
+    return max(settled, p["sync_us"] + settle_count)

@@ -1,7 +1,6 @@
 """Records of the model too long for CI: THD against level, noise by contributor, wake against settle count, offset."""
 
 import csv
-import json
 import sys
 from pathlib import Path
 
@@ -25,10 +24,7 @@ def load(run, corners):
         path = Path(run) / corner / "spec" / "model" / corner / "params.json"
         if not path.is_file():
             raise ValueError(f"{path} is missing; run make model")
-        try:
-            found[corner] = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise ValueError(f"{path} is garbled: {error}") from None
+        found[corner] = blocks.read_params(path)
     return found
 
 
@@ -57,8 +53,10 @@ def main(run, summary):
     for corner, result in results.items():
         p = model.check_parameters(result["parameters"])
         follower, ota = blocks.transfer_curves(result)
+        stack = blocks.stack_curves(result)
+        gate = blocks.gate_curves(result)
         for level in LEVELS_MV:
-            thd = model.thd_pct(model.channel_period(level * 1e-3, p, follower, ota))
+            thd = model.thd_pct(model.channel_period(level * 1e-3, p, follower, ota, stack, gate))
             thd_rows.append([corner, level, f"{thd:.6g}"])
 
         frequency = np.asarray(result["noise"]["frequency"])
@@ -83,14 +81,15 @@ def main(run, summary):
 
         gain = float(model.db(model.channel_gain(1e3, p)))
         psr = model.supply_rejection_db(model.channel_gain(1e3, p), model.supply_paths(1e3, p).values())
-        thd20 = model.thd_pct(model.channel_period(0.02, p, follower, ota))
+        thd20 = model.thd_pct(model.channel_period(0.02, p, follower, ota, stack, gate))
         sigma = f"{offset['out_sigma_mv']:.3g}" if offset else "not run"
         lines.append(f"| {corner} | {gain:.3f} | {result['transistor_gain_db']:.3f} | {thd20:.3g} | {total:.3g} | "
                      f"{psr:.3g} | {model.wake_us(100, p):.4g} | {sigma} |")
         name, value = worst({key: contributors[key] for key in names})
         largest.append(f"| {corner} | {name} | {value:.3g} |")
 
-    lines += ["", "| corner | largest noise contributor | uVrms, 20 Hz to 20 kHz |", "|---|---|---|"] + largest
+    lines += ["", "The feedback stack's and the gate node's curves are taken at the 20 mV level and used at every level.",
+              "", "| corner | largest noise contributor | uVrms, 20 Hz to 20 kHz |", "|---|---|---|"] + largest
     write_csv(run / "thd_against_level.csv", ["corner", "amplitude_mv_peak", "thd_pct"], thd_rows)
     write_csv(run / "noise_spectrum.csv", ["corner", "frequency_hz"] + [f"{name}_nv_per_rthz" for name in names], noise_rows)
     write_csv(run / "noise_contributors.csv", ["corner", "contributor", "uvrms_20hz_20khz"], total_rows)

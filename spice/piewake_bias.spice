@@ -27,7 +27,7 @@ XR3 praw pfoot vss rppd w=1u l=748u b=0
 * The diode current follows the supply, which put 0.065 V/V of ripple on the buffer's output.
 * pbias is held to vdd by 10 pF through a long element, so the source's gate-source voltage
 * stays put in the audio band. The element is an NMOS one replica drop below its gate, fed by a
-* 1/800 copy of the diode current, so its resistance tracks that current over the corners.
+* 1/640 copy of the diode current, so its resistance tracks that current over the corners.
 XMfeed qgate praw pdeg vdd sg13_lv_pmos w=0.15u l=48u
 XMqrep qgate qgate praw vss sg13_lv_nmos w=2u l=1u
 XMfilter praw qgate pbias vss sg13_lv_nmos w=0.15u l=200u

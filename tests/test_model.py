@@ -24,7 +24,8 @@ def parameters(**changes):
         "c_source": 5e-12, "c_node": 1e-30, "g_node": 1e-30, "buffer_gain": [1.0, 0.0], "gate_current_in": 0.0,
         "c_in": 10e-12, "c_f": 1e-12, "c_sum": 0.0, "g_stack": 1e-30, "open_loop_dc": 1e12, "open_loop_pole": 1e9,
         "gate_current_sum": 0.0,
-        "supply_to_bufout": [0.0, 0.0], "supply_to_ref": [0.0, 0.0], "supply_to_ota": [0.0, 0.0],
+        "supply_to_bufout": [0.0, 0.0], "supply_to_ota": [0.0, 0.0],
+        "c_supply_sum": [0.0, 0.0], "c_supply_ref": [0.0, 0.0], "g_ref": 1e-30, "c_ref": 22e-12,
         "sync_us": 3.0, "bias_us": 20.0, "follow_us": 12.0, "release_before": 0.7, "release_after": 0.7, "out_final": 0.7,
     }
     p.update(changes)
@@ -112,6 +113,104 @@ class Distortion(unittest.TestCase):
         # inverting, so out is negative where the input peaks
         self.assertLess(out[len(out) // 4], 0)
 
+    def test_even_stack_current(self):
+        # i = g2 v^2 across the stack: HD2 of out is g2 V / (4 w Cf)
+        swing, omega = 0.2, 2 * math.pi * 1e3
+        g2 = 0.01 * 4 * omega * 1e-12 / swing
+        stack = (np.polynomial.Polynomial([0.0]), np.polynomial.Polynomial([0.0, 0.0, g2]))
+        out = model.channel_period(0.02, parameters(), self.linear, self.ideal, stack)
+        self.assertAlmostEqual(model.thd_pct(out), 1.0, delta=2e-3)
+        self.assertAlmostEqual(np.max(np.abs(out)), swing, delta=2e-3)
+
+    def test_odd_stack_current(self):
+        # i = g3 v^3: HD3 of out is g3 V^2 / (12 w Cf)
+        swing, omega = 0.2, 2 * math.pi * 1e3
+        g3 = 0.005 * 12 * omega * 1e-12 / swing ** 2
+        stack = (np.polynomial.Polynomial([0.0]), np.polynomial.Polynomial([0.0, 0.0, 0.0, g3]))
+        out = model.channel_period(0.02, parameters(), self.linear, self.ideal, stack)
+        self.assertAlmostEqual(model.thd_pct(out), 0.5, delta=3e-3)
+        spectrum = np.abs(np.fft.rfft(out))
+        self.assertLess(spectrum[2], 1e-6 * spectrum[1])
+
+    def test_even_stack_charge(self):
+        # q = c2 v^2 on top of Cf: HD2 of out is c2 V / (2 Cf), whatever its linear part
+        swing = 0.2
+        c2 = 0.01 * 2 * 1e-12 / swing
+        stack = (np.polynomial.Polynomial([0.0, 0.9e-12, c2]), np.polynomial.Polynomial([0.0]))
+        out = model.channel_period(0.02, parameters(), self.linear, self.ideal, stack)
+        self.assertAlmostEqual(model.thd_pct(out), 1.0, delta=2e-3)
+
+    def test_stack_charge_against_follower(self):
+        # the same HD2 from the follower and the stack, in phase and in opposition
+        swing, x = 0.2, 0.02
+        bend = 0.005 * 2 / x
+        c2 = 0.005 * 2 * 1e-12 / swing
+        for sign, expected in ((1.0, 1.0), (-1.0, 0.0)):
+            follower = np.polynomial.Polynomial([0.0, 1.0, sign * bend])
+            stack = (np.polynomial.Polynomial([0.0, 0.0, c2]), np.polynomial.Polynomial([0.0]))
+            out = model.channel_period(x, parameters(), follower, self.ideal, stack)
+            self.assertAlmostEqual(model.thd_pct(out), expected, delta=5e-3)
+
+    def test_gate_node_linear_is_the_divider(self):
+        c_node, g_node = 15e-15, 4.5e-10
+        gate = (np.polynomial.Polynomial([0.0, c_node]), np.polynomial.Polynomial([0.0, g_node]))
+        v = model.gate_node_period(0.02, 5e-12, gate)
+        phasor = 2 * np.fft.rfft(v)[1] / v.size
+        # sin is -j in phasors
+        expected = -0.02j * model.input_divider(1e3, 5e-12, c_node, g_node)
+        self.assertAlmostEqual(abs(phasor / expected - 1), 0.0, places=9)
+        self.assertLess(model.thd_pct(v), 1e-9)
+
+    def test_gate_node_even_current(self):
+        # i = g1 v + g2 v^2 on Cs + Cn: V2 = -g2 V1^2 / (2 (j 2w Ctot + g1)), and in moves to where the
+        # mean current is zero, g1 V0 + g2 (V0^2 + |V1|^2 / 2) = 0
+        c_source, c_node, g1, omega = 5e-12, 15e-15, 5e-9, 2 * math.pi * 1e3
+        load = 2j * omega * (c_source + c_node) + g1
+        v1 = 0.02 * abs(model.input_divider(1e3, c_source, c_node, g1))
+        for g2 in (0.01 * 2 * abs(load) / v1, -0.01 * 2 * abs(load) / v1):
+            gate = (np.polynomial.Polynomial([0.0, c_node]), np.polynomial.Polynomial([0.0, g1, g2]))
+            v = model.gate_node_period(0.02, c_source, gate)
+            spectrum = 2 * np.fft.rfft(v) / v.size
+            ratio = spectrum[2] / spectrum[1] ** 2
+            self.assertAlmostEqual(abs(ratio / (-g2 / (2 * load)) - 1), 0.0, delta=0.01)
+            self.assertAlmostEqual(model.thd_pct(v), 1.0, delta=0.01)
+            shift = (-g1 + math.sqrt(g1 ** 2 - 2 * g2 ** 2 * abs(spectrum[1]) ** 2)) / (2 * g2)
+            self.assertAlmostEqual(np.mean(v) / shift, 1.0, delta=0.01)
+
+    def test_gate_node_even_charge(self):
+        # q = Cn v + c2 v^2: V2 = -j 2w c2 V1^2 / (2 (j 2w Ctot + g1)), about c2 V1 / (2 Ctot) of HD2
+        c_source, c_node, g1, omega = 5e-12, 15e-15, 4.5e-10, 2 * math.pi * 1e3
+        load = 2j * omega * (c_source + c_node) + g1
+        v1 = 0.02 * abs(model.input_divider(1e3, c_source, c_node, g1))
+        c2 = 0.005 * 2 * (c_source + c_node) / v1
+        gate = (np.polynomial.Polynomial([0.0, c_node, c2]), np.polynomial.Polynomial([0.0, g1]))
+        v = model.gate_node_period(0.02, c_source, gate)
+        spectrum = 2 * np.fft.rfft(v) / v.size
+        expected = -2j * omega * c2 / (2 * load)
+        self.assertAlmostEqual(abs(spectrum[2] / spectrum[1] ** 2 / expected - 1), 0.0, delta=0.01)
+        self.assertAlmostEqual(model.thd_pct(v), 0.5, delta=0.01)
+
+    def test_gate_node_against_follower(self):
+        # an HD2 of 0.5% at in from a charge c2 v^2 and 0.5% from the follower, in phase and in opposition
+        c_source, c_node = 5e-12, 1e-30
+        c2 = 0.005 * 2 * c_source / 0.02
+        bend = c2 / c_source
+        gate = (np.polynomial.Polynomial([0.0, c_node, c2]), np.polynomial.Polynomial([0.0, 1e-30]))
+        for sign, expected in ((-1.0, 1.0), (1.0, 0.0)):
+            follower = np.polynomial.Polynomial([0.0, 1.0, sign * bend])
+            out = model.channel_period(0.02, parameters(), follower, self.ideal, gate=gate)
+            self.assertAlmostEqual(model.thd_pct(out), expected, delta=5e-3)
+            self.assertAlmostEqual(2 * abs(np.fft.rfft(out)[1]) / out.size, 0.2, delta=1e-3)
+
+    def test_gate_node_without_conductance_fails(self):
+        gate = (np.polynomial.Polynomial([0.0, 15e-15]), np.polynomial.Polynomial([0.0, -1e-10]))
+        with self.assertRaises(ValueError):
+            model.gate_node_period(0.02, 5e-12, gate)
+
+    linear = np.polynomial.Polynomial([0.0, 1.0])
+    # gain 1e7 over the +-0.3 V that a fitted OTA curve covers
+    ideal = np.polynomial.Polynomial([0.0, 0.3], domain=[-3e-8, 3e-8])
+
     def test_compressing_follower_distorts(self):
         follower = np.polynomial.Polynomial([0.0, 1.0, 0.0, -50.0])
         out = model.channel_period(0.02, parameters(), follower, np.polynomial.Polynomial([0.0, 1e6]))
@@ -131,19 +230,45 @@ class SupplyRejection(unittest.TestCase):
         self.assertAlmostEqual(model.supply_rejection_db(1.0, [0.03, 0.04j]), -20 * math.log10(0.05), places=6)
 
     def test_ref_path_carries_the_noise_gain(self):
-        p = parameters(supply_to_ref=[0.01, 0.0])
+        # 0.22 pF from the supply on 22 pF puts 10 mV/V on ref, times the noise gain of 11
+        paths = model.supply_paths(1e3, parameters(c_supply_ref=[0.22e-12, 0.0]))
+        self.assertAlmostEqual(paths["ref"].real, 0.11, places=4)
+        self.assertAlmostEqual(abs(paths["sum"]) + abs(paths["buffer"]) + abs(paths["ota"]), 0.0, places=12)
+
+    def test_sum_path_through_cf(self):
+        paths = model.supply_paths(1e3, parameters(c_supply_sum=[0.1e-12, 0.0]))
+        self.assertAlmostEqual(paths["sum"].real, -0.1, places=4)
+
+    def test_injections_in_opposition(self):
+        # ref +0.2 against sum -0.1 per volt, signal gain 10: 40 dB
+        p = parameters(c_supply_ref=[0.4e-12, 0.0], c_supply_sum=[0.1e-12, 0.0])
         paths = model.supply_paths(1e3, p)
-        self.assertAlmostEqual(abs(paths["ref"]), 0.11, places=4)
-        self.assertAlmostEqual(abs(paths["buffer"]), 0.0, places=12)
+        self.assertAlmostEqual(model.supply_rejection_db(model.channel_gain(1e3, p), paths.values()), 40.0, places=2)
+
+    def test_injections_in_phase(self):
+        # ref +0.2 with sum +0.1 per volt: 20 log(10 / 0.3)
+        p = parameters(c_supply_ref=[0.4e-12, 0.0], c_supply_sum=[-0.1e-12, 0.0])
+        paths = model.supply_paths(1e3, p)
+        self.assertAlmostEqual(model.supply_rejection_db(model.channel_gain(1e3, p), paths.values()),
+                               20 * math.log10(10 / 0.3), places=2)
+
+    def test_ref_filter_turns_the_ref_path(self):
+        # a conductance equal to ref's capacitive admittance halves the power and turns it by 45 degrees
+        g_ref = 2 * math.pi * 1e3 * 22e-12
+        paths = model.supply_paths(1e3, parameters(c_supply_ref=[0.22e-12, 0.0], g_ref=g_ref))
+        self.assertAlmostEqual(abs(paths["ref"]), 0.11 / math.sqrt(2), places=4)
+        self.assertAlmostEqual(math.degrees(np.angle(paths["ref"])), 45.0, places=1)
 
 
 class Wake(unittest.TestCase):
-    def test_settled_release_is_the_bias(self):
-        self.assertAlmostEqual(model.wake_us(100, parameters()), 23.0, places=1)
+    def test_settled_release_is_the_release(self):
+        # the gain is there only once settle falls, 3 us of synchroniser plus the count
+        self.assertAlmostEqual(model.wake_us(100, parameters()), 103.0, places=1)
+        self.assertAlmostEqual(model.wake_us(64, parameters()), 67.0, places=1)
 
-    def test_slower_follow_sets_the_start(self):
-        self.assertAlmostEqual(model.wake_us(100, parameters(bias_us=12.0, follow_us=20.0)), 23.0, places=1)
-        self.assertAlmostEqual(model.wake_us(100, parameters(bias_us=30.0, follow_us=20.0)), 33.0, places=1)
+    def test_bias_later_than_release_sets_the_wake(self):
+        self.assertAlmostEqual(model.wake_us(100, parameters(bias_us=150.0, follow_us=20.0)), 153.0, places=1)
+        self.assertAlmostEqual(model.wake_us(100, parameters(bias_us=20.0, follow_us=160.0)), 163.0, places=1)
 
     def test_kick_at_release(self):
         # 40 mV kick decaying with the loop: half of it is left after ln 2 time constants
@@ -211,13 +336,84 @@ class Results(unittest.TestCase):
         with self.assertRaises(ValueError):
             blocks.capacitors_between(cells, "piewake_feedback", "sum", "ref")
 
-    def test_balance_of_the_summing_node(self):
-        omega = 2 * math.pi * np.array([1.0, 1e3])
-        across, summing = np.array([1 + 0.2j, 2 - 0.1j]), np.array([0.01 + 0.003j, -0.002 + 0.001j])
-        rest = 3e-11 * across - 1j * omega * 0.5e-12 * summing
-        conductance, capacitance = blocks.balance_sum(omega, across, summing, rest)
-        np.testing.assert_allclose(conductance, 3e-11, rtol=1e-9)
-        np.testing.assert_allclose(capacitance, 0.5e-12, rtol=1e-9)
+    def test_summing_node_from_three_runs(self):
+        # a node with Cin 10 pF, Cf 1 pF with 30 pS, 0.5 pF to ground and a coupling that follows out
+        s = 2j * math.pi * np.array([1.0, 1e3])
+        y_in, y_f, y_n = s * 10e-12, 3e-11 + s * 1e-12, s * 0.5e-12
+        runs = []
+        for vb, vo, current in ((1.0, -9.0, 0.0), (0.0, 11.0, 0.0), (0.0, -2.0, 1.0)):
+            vs = (y_in * vb + y_f * vo + current) / (y_in + y_f + y_n)
+            runs.append((vb * np.ones(2), vs, vo * np.ones(2)))
+        found = blocks.solve_sum_node(*runs)
+        for value, expected in zip(found, (y_in, y_f, y_n)):
+            np.testing.assert_allclose(value, expected, rtol=1e-9)
+
+    def test_summing_node_from_alike_runs_fails(self):
+        run = (np.ones(1), 0.1 * np.ones(1), -9 * np.ones(1))
+        with self.assertRaises(ValueError):
+            blocks.solve_sum_node(run, run, run)
+
+    def test_stack_curves_from_a_drive(self):
+        time = np.arange(2000) * 1e-6
+        voltage = 0.2 * np.sin(2 * math.pi * 1e3 * time)
+        rate = 0.2 * 2 * math.pi * 1e3 * np.cos(2 * math.pi * 1e3 * time)
+        charge = np.polynomial.Polynomial([0.0, 1e-12, -0.2e-12, 0.4e-12])
+        conduct = np.polynomial.Polynomial([5e-12, 5e-10, 0.0, -1e-9])
+        current = charge.deriv()(voltage) * rate + conduct(voltage)
+        found_charge, found_current = model.fit_charge_current(time, voltage, current)
+        probe = np.linspace(-0.2, 0.2, 9)
+        np.testing.assert_allclose(found_charge(probe), charge(probe), atol=1e-16)
+        np.testing.assert_allclose(found_current(probe), conduct(probe), atol=1e-15)
+
+    def test_garbled_stack_drive_fails(self):
+        time = np.arange(2000) * 1e-6
+        voltage = 0.2 * np.sin(2 * math.pi * 1e3 * time)
+        current = 1e-9 * np.cos(2 * math.pi * 1e3 * time)
+        with self.assertRaises(ValueError):
+            model.fit_charge_current(time[:20], voltage[:20], current[:20])
+        broken = current.copy()
+        broken[100] = np.nan
+        with self.assertRaises(ValueError):
+            model.fit_charge_current(time, voltage, broken)
+        with self.assertRaises(ValueError):
+            model.fit_charge_current(time, np.zeros_like(voltage), current)
+        # a current that drifts across the window, as from gates still settling
+        drifting = current + 2e-11 * time / time[-1] + 1e-11 * np.sin(2 * math.pi * 1e3 * time) ** 2
+        with self.assertRaises(ValueError):
+            model.fit_charge_current(time, voltage, drifting)
+
+    def test_gate_drive_current_into_in(self):
+        # a bare 15 fF on in: the source's current is -C dv/dt, and the curves must give +15 fF
+        end = blocks.GATE_END_MS * 1e-3
+        time = np.linspace(end - 3e-3, end, 3001)
+        voltage = 0.01 + 0.02 * np.sin(2 * math.pi * 1e3 * time)
+        source = -15e-15 * 0.02 * 2 * math.pi * 1e3 * np.cos(2 * math.pi * 1e3 * time) - 1e-10 * (voltage - 0.01)
+        lines = ["Title: * known answer", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+                 "No. Variables: 3", f"No. Points: {time.size}", "Variables:",
+                 "\t0\ttime\ttime", "\t1\tv(g_in)\tvoltage", "\t2\ti(vg_in)\tcurrent", "Values:"]
+        for index in range(time.size):
+            lines += [f" {index}\t{time[index]:.12e}", f"\t{voltage[index]:.12e}", f"\t{source[index]:.12e}", ""]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "gate_drive.raw"
+            path.write_text("\n".join(lines) + "\n")
+            charge, current = blocks.gate_curves({"gate_drive": blocks.read_gate(path, 0.01)})
+        self.assertAlmostEqual(charge.deriv()(0.0) / 15e-15, 1.0, places=3)
+        self.assertAlmostEqual(current.deriv()(0.0) / 1e-10, 1.0, places=3)
+
+    def test_gate_drive_short_of_its_window_fails(self):
+        time = np.linspace(0.0, 1e-3, 101)
+        lines = ["Title: * short", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+                 "No. Variables: 3", f"No. Points: {time.size}", "Variables:",
+                 "\t0\ttime\ttime", "\t1\tv(g_in)\tvoltage", "\t2\ti(vg_in)\tcurrent", "Values:"]
+        for index in range(time.size):
+            lines += [f" {index}\t{time[index]:.12e}", "\t0.0", "\t0.0", ""]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "gate_drive.raw"
+            path.write_text("\n".join(lines) + "\n")
+            with self.assertRaises(ValueError):
+                blocks.read_gate(path, 0.0)
+            with self.assertRaises(ValueError):
+                blocks.read_gate(Path(folder) / "absent.raw", 0.0)
 
     def test_single_pole_fit(self):
         frequency = np.logspace(2, 5, 31)

@@ -1,0 +1,166 @@
+"""Known answers for what the datasheet generator reads from a run."""
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+
+
+class Values(unittest.TestCase):
+    def setUp(self):
+        self.figures = datasheet.read_values(CASES / "values.csv")
+
+    def test_every_line_is_read(self):
+        self.assertEqual(len(self.figures), 12)
+        first = self.figures[0]
+        self.assertEqual((first.row, first.corner, first.value, first.unit), ("gain", "tt_1v20_27", 20.18, "dB"))
+
+    def test_places_split_into_corner_sample_and_statistic(self):
+        self.assertEqual(datasheet.parse_where("ss_1v08_m20 sample 147"), ("ss_1v08_m20", 147, None))
+        self.assertEqual(datasheet.parse_where("tt_1v20_27, 3sigma of 300 samples"),
+                         ("tt_1v20_27", None, "3sigma of 300 samples"))
+        self.assertEqual(datasheet.parse_where("ff_1v32_85"), ("ff_1v32_85", None, None))
+
+    def test_least_typical_greatest_with_the_least_at_slow(self):
+        summary = datasheet.summarise(self.figures, "gain", "tt_1v20_27")
+        self.assertEqual((summary["least"], summary["typical"], summary["greatest"]), (19.9, 20.18, 20.3))
+
+    def test_least_typical_greatest_with_the_least_at_fast(self):
+        summary = datasheet.summarise(self.figures, "noise", "tt_1v20_27")
+        self.assertEqual((summary["least"], summary["typical"], summary["greatest"]), (12.5, 14.0, 16.5))
+
+    def test_mismatch_spread(self):
+        summary = datasheet.summarise(self.figures, "adaptive_gain_mismatch", "tt_1v20_27")
+        count, low, high, sigma = summary["spread"]
+        self.assertEqual((count, low, high), (4, 0.82, 0.88))
+        self.assertAlmostEqual(sigma, float(np.std([0.84, 0.86, 0.82, 0.88], ddof=1)), places=12)
+        self.assertIsNone(summary["typical"])
+
+    def test_statistic_row_keeps_both_values(self):
+        summary = datasheet.summarise(self.figures, "output_offset", "tt_1v20_27")
+        self.assertEqual((summary["least"], summary["greatest"]), (20.5, 28.8))
+        self.assertEqual(summary["statistic"], "3sigma of 300 samples")
+
+    def test_row_without_figures(self):
+        summary = datasheet.summarise(self.figures, "thd", "tt_1v20_27")
+        self.assertEqual(summary["count"], 0)
+        self.assertNotIn("least", summary)
+
+    def test_two_typical_figures_fail(self):
+        doubled = self.figures + [datasheet.Figure("gain", "tt_1v20_27", None, None, 20.0, "dB", "schematic")]
+        with self.assertRaises(ValueError):
+            datasheet.summarise(doubled, "gain", "tt_1v20_27")
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.read_values(CASES / "absent.csv")
+
+    def test_garbled_files_fail(self):
+        for name in ("values_garbled_number.csv", "values_short_line.csv", "values_unknown_place.csv",
+                     "values_bad_header.csv"):
+            with self.subTest(name=name), self.assertRaises(ValueError):
+                datasheet.read_values(CASES / name)
+
+    def test_empty_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "values.csv"
+            path.write_text(",".join(datasheet.VALUE_HEADER) + "\n")
+            with self.assertRaises(ValueError):
+                datasheet.read_values(path)
+
+
+class Table(unittest.TestCase):
+    def test_status_by_row_text(self):
+        rows = datasheet.read_status(CASES / "table.md")
+        self.assertEqual(len(rows), 2)
+        noise = rows["input-referred noise from 20 Hz to 20 kHz with the 5 pF source, from .noise of the "
+                     "channel with the extracted OTA (an estimate)"]
+        self.assertEqual((noise["least"], noise["greatest"], noise["status"]), ("12.5", "16.5", "missed on the schematic"))
+
+    def test_missing_and_garbled_tables_fail(self):
+        for name in ("absent.md", "table_garbled.md", "values.csv"):
+            with self.subTest(name=name), self.assertRaises(ValueError):
+                datasheet.read_status(CASES / name)
+
+
+class Logs(unittest.TestCase):
+    def test_printed_figure(self):
+        self.assertAlmostEqual(datasheet.printed_figure(CASES / "run.log", "vos_mv"), 25.651722631, places=9)
+
+    def test_figure_printed_twice_or_never_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.printed_figure(CASES / "run_twice.log", "vos_mv")
+        with self.assertRaises(ValueError):
+            datasheet.printed_figure(CASES / "run.log", "iq_ua")
+        with self.assertRaises(ValueError):
+            datasheet.printed_figure(CASES / "absent.log", "vos_mv")
+
+
+class Noise(unittest.TestCase):
+    def test_flat_density(self):
+        # 100 nV/rtHz over 19,980 Hz gives 14.135 uVrms
+        frequency = np.geomspace(20, 20e3, 151)
+        self.assertAlmostEqual(datasheet.band_uvrms(frequency, np.full(151, 1e-7), 20, 20e3),
+                               0.1 * math.sqrt(19980), places=6)
+
+    def test_density_rising_with_frequency(self):
+        # a density of k sqrt(f) integrates to k sqrt((f2^2 - f1^2) / 2); trapezoids on a fine grid
+        frequency = np.linspace(20, 20e3, 20001)
+        expected = 1e-8 * math.sqrt((20e3 ** 2 - 20 ** 2) / 2) * 1e6
+        self.assertAlmostEqual(datasheet.band_uvrms(frequency, 1e-8 * np.sqrt(frequency), 20, 20e3) / expected,
+                               1.0, places=6)
+
+    def test_short_sweep_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.band_uvrms(np.geomspace(100, 20e3, 50), np.ones(50), 20, 20e3)
+
+
+class Folders(unittest.TestCase):
+    def test_a_corner_without_a_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "spec" / "wake" / "tt_1v20_27").mkdir(parents=True)
+            found = datasheet.bench_folders(folder, "wake", ["tt_1v20_27"])
+            self.assertEqual(list(found), ["tt_1v20_27"])
+            with self.assertRaises(ValueError):
+                datasheet.bench_folders(folder, "wake", ["tt_1v20_27", "ff_1v32_85"])
+
+    def test_pending_rows(self):
+        self.assertEqual(datasheet.pending_rows(CASES / "pending"), ["noise", "wake_drift"])
+        with self.assertRaises(ValueError):
+            datasheet.pending_rows(CASES / "absent")
+
+
+class Sources(unittest.TestCase):
+    def test_limits(self):
+        self.assertEqual(datasheet.limit_text({"min": 19.5, "max": 20.5}), "19.5 to 20.5")
+        self.assertEqual(datasheet.limit_text({"max": 120}), "at most 120")
+        self.assertEqual(datasheet.limit_text({"min": 1.5}), "at least 1.5")
+        with self.assertRaises(ValueError):
+            datasheet.limit_text({"name": "none"})
+
+    def test_sequencer_ports_and_count_range(self):
+        rtl = ROOT / "rtl" / "wake_sequencer.sv"
+        ports = datasheet.module_ports(rtl)
+        self.assertIn(("input", 8, "settle_count"), ports)
+        self.assertIn(("output", 1, "ready"), ports)
+        self.assertEqual(datasheet.local_parameter(rtl, "COUNT_MIN"), 64)
+        self.assertEqual(datasheet.local_parameter(rtl, "COUNT_MAX"), 176)
+
+    def test_specs_follow_the_include(self):
+        specs, corners = datasheet.read_specs(ROOT / "signoff" / "piewake.toml")
+        names = [spec["name"] for spec in specs]
+        self.assertLess(names.index("gain"), names.index("wake_drift"))
+        self.assertEqual({corner["name"] for corner in corners}, {"tt_1v20_27", "ss_1v08_m20", "ff_1v32_85"})
+
+
+if __name__ == "__main__":
+    unittest.main()

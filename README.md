@@ -14,7 +14,7 @@ to the tail while a differential input is present.
       5 pF |                                              |         +--[Rp stack]---+
    [Rp gate] to vss                                       |         +--[settle TG]--+
                                                           +-(-) OTA (+)-- ref       |
-                                  bias --> nbias, pbias, rbias |  [rppd 0.6 vdd]    |
+                         bias --> nbias, pbias (filtered), rbias |  [rppd 0.6 vdd, filtered]
                                   sequencer --> bias_en, settle, settle_n          |
                                                           out <--------------------+--- 10 pF
 ```
@@ -58,7 +58,8 @@ plots. Every open item, with its reason, is in `signoff/pending`.
 | output drift to 0.5 s (own row) | 23.5 | 9.7 | 12.8 | mV | at most 20 | unmet at tt |
 | model's gain at 1 kHz (model, own row) | 20.19 | 20.18 | 20.07 | dB | 19.5 to 20.5 | met |
 | model against transistors, gain at 1 kHz | 0.006 | 0.013 | 0.004 | dB | at most 0.3 | met |
-| THD, 20 mV peak, model (stretch) | 0.230 | 0.241 | 0.202 | % | at most 0.1 | unmet |
+| THD, 20 mV peak, model (stretch) | 0.163 | 0.241 | 0.599 | % | at most 0.1 | unmet |
+| supply rejection, model | 56.1 | 54.9 | 52.6 | dB | at least 40 | not judged |
 | sequencer bench mismatches | 0 | | | | at most 0 | met |
 | unknown outputs after reset | 0 | | | | at most 0 | met |
 | sequencer routing violations (stock OpenROAD flow) | 0 | | | | at most 0 | met |
@@ -68,7 +69,7 @@ plots. Every open item, with its reason, is in `signoff/pending`.
 Figures come from the transistors (the OTA extracted, the other blocks as schematics) except the
 rows marked model, which come from `model/piewake_model.py` fitted to block simulations at the same
 corner. A blank cell is a row stated at typical alone, or a flow figure that covers its own slow
-and fast corners. The model's own supply rejection (37 dB) does not yet agree with the transistors'.
+and fast corners. The model's THD reads 12 to 20% below the transistors'.
 The 20 mV tone at its peak when `settle` falls (`make handover CORNER=...`) leaves a step at `out`
 after release, because Cin stores the signal at hand-over. That limit is listed in the design
 review.
@@ -94,6 +95,7 @@ make test    # build, the project's own tests and rule measurements, then signof
 | `make wake CORNER=ss_1v08_m20` | the enable-to-audio transient at one corner |
 | `make wake-counts` | the wake at both ends of the settle count's range (64 and 176 cycles) |
 | `make handover CORNER=ss_1v08_m20` | a 20 mV tone at its peak when `settle` falls, a listed case |
+| `make overload CORNER=ss_1v08_m20` | a 100 mV tone for 5 ms, then silence: how far `ref` moves and how long `out` takes to return, a listed case |
 | `make crossings` | the short benches at fast and hot with a 1.08 V supply (results in `doc/crossings.rst`) |
 | `make characterise` | the table of lone-device gate current and noise |
 
