@@ -477,12 +477,29 @@ def open_rows(specs, figures, status, corners, pending):
     return lines
 
 
+def checkout_commit():
+    """The checkout's commit, for naming the run. Local changes outside doc/, which the run would have
+    seen, are said."""
+    import subprocess
+
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no", "--",
+                                  ".", ":!doc"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {commit}" + (" with local changes" if changed else "")
+
+
 def run_name(run):
     run = Path(run)
     if (run / "report.json").is_file():
         report = json.loads((run / "report.json").read_text())
-        return f"signoff run of {report.get('name', run.name)} in {run} (verdict {report.get('verdict', 'unknown')})"
-    return f"signoff sim in {run}"
+        return (f"signoff run of {report.get('name', run.name)} in {run} on {checkout_commit()} "
+                f"(verdict {report.get('verdict', 'unknown')})")
+    return f"signoff sim in {run} on {checkout_commit()}"
 
 
 def relative(path):
@@ -825,9 +842,9 @@ CHANGES = [
     "tone five times the loudest input moves `ref` by under 1 mV, and `out` needs tens of ms to return to its "
     "rest (`make overload`, Design notes, Supply rejection).",
     "",
-    "The model predicts the gain within a hundredth of a dB and the supply rejection within a tenth. Its "
-    "distortion reads below the transistors', most likely because it leaves out the gate element at `in` "
-    "(Design notes, Model): compare the model rows of the results table with the transistor rows above them.",
+    "The model predicts the gain within a hundredth of a dB and the supply rejection within a tenth of one. "
+    "Its distortion follows the settled channel within 7%, and its curves for the feedback stack and the "
+    "gate node hold at the 20 mV swing that they were taken at (Design notes, Model).",
 ]
 
 

@@ -34,8 +34,9 @@ estimated wire loads.
 
 ## Results
 
-The figures below come from the CI run named in the closing line of this section: `signoff run` on
-`signoff/piewake.toml`, whole, at the three corners, with the OTA extracted. The OTA's own
+The figures below come from `.ci/run` on a fresh clone of commit bb77c80, which runs `signoff run`
+on `signoff/piewake.toml`, whole, at the three corners, with the OTA extracted. Later commits changed
+only documents and generated files. The OTA's own
 configuration, `signoff/piewake_ota.toml`, judges its DRC, LVS and slew on the extraction alone. The
 datasheet (`doc/datasheet.md`, written by `make datasheet`) gives the same rows with their spread and
 plots. Every open item, with its reason, is in `signoff/pending`.
@@ -44,10 +45,10 @@ plots. Every open item, with its reason, is in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | quiescent supply current | 42.8 | | | uA | at most 120 (typical) | met |
 | power-down current | 0.103 | 0.0033 | 0.548 | uA | at most 2 | met |
-| output settling, 200 us to 1 ms after enable | 1.35 | 2.41 | 4.87 | mV | at most 20 | met |
+| output settling, 200 us to 1 ms after enable | 1.35 | 2.42 | 4.85 | mV | at most 20 | met |
 | 10 kHz tone error from 200 us | 0.065 | 0.099 | 0.103 | % | at most 1 | met |
-| gain at 1 kHz | 20.18 | 20.17 | 20.07 | dB | 19.5 to 20.5 | met |
-| THD, 20 mV peak at 1 kHz | 0.202 | 0.302 | 0.682 | % | at most 1 | met |
+| gain at 1 kHz | 20.18 | 20.16 | 20.07 | dB | 19.5 to 20.5 | met |
+| THD, 20 mV peak at 1 kHz | 0.174 | 0.291 | 0.697 | % | at most 1 | met |
 | input-referred noise, 20 Hz to 20 kHz (extracted OTA, an estimate) | 33.2 | 30.0 | 86.6 | uVrms | at most 15 | unmet |
 | OTA slew into 10 pF, slower edge | 2.95 | 1.69 | 4.27 | V/us | at least 1.5 | met |
 | gain after a wake through the sequencer | 20.14 | 20.16 | 20.05 | dB | 19.5 to 20.5 | met |
@@ -55,11 +56,11 @@ plots. Every open item, with its reason, is in `signoff/pending`.
 | subtractor gain A | 0.852 | 0.820 | 0.813 | | at most 0.9 | met |
 | bias start-up, worst of four cases | 0.201 | 0.288 | 0.145 | us | at most 50 | met |
 | supply rejection at 1 kHz, referred to the open-circuit voltage (own row) | 56.2 | 54.9 | 52.6 | dB | at least 40 | met |
-| output drift to 0.5 s (own row) | 23.5 | 9.7 | 12.8 | mV | at most 20 | unmet at tt |
+| output drift to 0.5 s (own row) | 23.6 | 9.7 | 12.9 | mV | at most 20 | unmet at tt |
+| output offset from the divider's tap, 3 sigma of 30 samples (stretch) | 16.8 to 25.6 | | | mV | within 30 | met |
 | model's gain at 1 kHz (model, own row) | 20.19 | 20.18 | 20.07 | dB | 19.5 to 20.5 | met |
-| model against transistors, gain at 1 kHz | 0.006 | 0.013 | 0.004 | dB | at most 0.3 | met |
-| THD, 20 mV peak, model (stretch) | 0.163 | 0.241 | 0.599 | % | at most 0.1 | unmet |
-| supply rejection, model | 56.1 | 54.9 | 52.6 | dB | at least 40 | not judged |
+| model against transistors, gain at 1 kHz | 0.007 | 0.013 | 0.003 | dB | at most 0.3 | met |
+| THD, 20 mV peak, model (stretch) | 0.162 | 0.273 | 0.713 | % | at most 0.1 | unmet |
 | sequencer bench mismatches | 0 | | | | at most 0 | met |
 | unknown outputs after reset | 0 | | | | at most 0 | met |
 | sequencer routing violations (stock OpenROAD flow) | 0 | | | | at most 0 | met |
@@ -69,7 +70,8 @@ plots. Every open item, with its reason, is in `signoff/pending`.
 Figures come from the transistors (the OTA extracted, the other blocks as schematics) except the
 rows marked model, which come from `model/piewake_model.py` fitted to block simulations at the same
 corner. A blank cell is a row stated at typical alone, or a flow figure that covers its own slow
-and fast corners. The model's THD reads 12 to 20% below the transistors'.
+and fast corners. The model's THD follows the settled channel within 7%, and its supply rejection (56.1, 54.9 and
+52.6 dB, `make model`) the transistors' within 0.1 dB.
 The 20 mV tone at its peak when `settle` falls (`make handover CORNER=...`) leaves a step at `out`
 after release, because Cin stores the signal at hand-over. That limit is listed in the design
 review.
