@@ -310,23 +310,95 @@ class Parameters(unittest.TestCase):
             model.check_parameters(p)
 
 
+# ngspice ascii raw files, typed here and written to a scratch folder by the tests
+RAW_AC = (
+    'Title: * known answer\n'
+    'Date: none\n'
+    'Plotname: AC Analysis\n'
+    'Flags: complex\n'
+    'No. Variables: 2\n'
+    'No. Points: 3\n'
+    'Variables:\n'
+    '\t0\tfrequency\tfrequency grid=3\n'
+    '\t1\tv(out)\tvoltage\n'
+    'Values:\n'
+    ' 0\t1.000000000e+02,0.000000000e+00\n'
+    '\t-1.000000000e+01,1.000000000e-01\n'
+    '\n'
+    ' 1\t1.000000000e+03,0.000000000e+00\n'
+    '\t-9.500000000e+00,2.500000000e-01\n'
+    '\n'
+    ' 2\t1.000000000e+04,0.000000000e+00\n'
+    '\t-5.000000000e+00,3.000000000e+00\n'
+    '\n'
+)
+RAW_AC_SHORT = (
+    'Title: * known answer\n'
+    'Date: none\n'
+    'Plotname: AC Analysis\n'
+    'Flags: complex\n'
+    'No. Variables: 2\n'
+    'No. Points: 3\n'
+    'Variables:\n'
+    '\t0\tfrequency\tfrequency grid=3\n'
+    '\t1\tv(out)\tvoltage\n'
+    'Values:\n'
+    ' 0\t1.000000000e+02,0.000000000e+00\n'
+    '\t-1.000000000e+01,1.000000000e-01\n'
+    '\n'
+    ' 1\t1.000000000e+03,0.000000000e+00\n'
+    '\t-9.500000000e+00,2.500000000e-01\n'
+    '\n'
+)
+RAW_AC_GARBLED = (
+    'Title: * known answer\n'
+    'Date: none\n'
+    'Plotname: AC Analysis\n'
+    'Flags: complex\n'
+    'No. Variables: 2\n'
+    'No. Points: 3\n'
+    'Variables:\n'
+    '\t0\tfrequency\tfrequency grid=3\n'
+    '\t1\tv(out)\tvoltage\n'
+    'Values:\n'
+    ' 0\t1.000000000e+02,0.000000000e+00\n'
+    '\t-1.000000000e+01,1.000000000e-01\n'
+    '\n'
+    ' 1\t1.000000000e+03,0.000000000e+00\n'
+    '\t-9.5e+00;2.5e-01x\n'
+    '\n'
+    ' 2\t1.000000000e+04,0.000000000e+00\n'
+    '\t-5.000000000e+00,3.000000000e+00\n'
+    '\n'
+)
+
+
 class Results(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def raw(self, name, text):
+        path = Path(self.folder.name) / name
+        path.write_text(text)
+        return path
+
     def test_raw_file_reads(self):
-        run = blocks.read_raw(CASES / "ac.raw")
+        run = blocks.read_raw(self.raw("ac.raw", RAW_AC))
         self.assertEqual(len(run["frequency"]), 3)
         self.assertAlmostEqual(run["v(out)"][1], complex(-9.5, 0.25))
 
     def test_missing_raw_fails(self):
         with self.assertRaises(ValueError):
-            blocks.read_raw(CASES / "absent.raw")
+            blocks.read_raw(Path(self.folder.name) / "absent.raw")
 
     def test_short_raw_fails(self):
         with self.assertRaises(ValueError):
-            blocks.read_raw(CASES / "ac_short.raw")
+            blocks.read_raw(self.raw("ac_short.raw", RAW_AC_SHORT))
 
     def test_garbled_raw_fails(self):
         with self.assertRaises(ValueError):
-            blocks.read_raw(CASES / "ac_garbled.raw")
+            blocks.read_raw(self.raw("ac_garbled.raw", RAW_AC_GARBLED))
 
     def test_capacitors_found_by_nets(self):
         cells = blocks.subcircuits((CASES / "feedback.spice").read_text())
