@@ -29,8 +29,9 @@ PREFIX = "onoise_"
 TOTAL = "onoise_spectrum"
 
 
-def read_raw(path):
-    """Names and values (points by variables) of an ngspice ASCII raw file. A missing, short or garbled file fails."""
+def read_raw(path, min_points=2):
+    """Names and values (points by variables) of an ngspice ASCII raw file, complex where its flags say so.
+    A missing, short or garbled file fails."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
@@ -55,18 +56,26 @@ def read_raw(path):
         points = int(header["No. Points"])
     except (KeyError, ValueError):
         raise ValueError(f"{path}: no variable or point count in its header") from None
-    if values_at is None or count != len(names) or count < 2 or points < 2:
+    if values_at is None or count != len(names) or count < 2 or points < min_points:
         raise ValueError(f"{path}: {len(names)} variables listed against {header.get('No. Variables')}, or no values")
     tokens = " ".join(lines[values_at:]).split()
     if len(tokens) != points * (count + 1):
         raise ValueError(f"{path}: {len(tokens)} numbers where {points} points of {count} variables need {points * (count + 1)}")
+    rows = np.array(tokens, dtype=object).reshape(points, count + 1)
     try:
-        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+        index = rows[:, 0].astype(float)
+        if "complex" in header.get("Flags", ""):
+            pairs = [token.split(",") for token in rows[:, 1:].ravel()]
+            if any(len(pair) != 2 for pair in pairs):
+                raise ValueError
+            table = np.array([complex(float(real), float(imag)) for real, imag in pairs]).reshape(points, count)
+        else:
+            table = rows[:, 1:].astype(float)
     except ValueError:
         raise ValueError(f"{path}: a value is not a number") from None
-    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table)):
+    if not np.array_equal(index, np.arange(points)) or not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: point indices out of order or values not finite")
-    return names, table[:, 1:]
+    return names, table
 
 
 def device_spectra(names, values):

@@ -3,6 +3,7 @@
 import json
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "spice" / "piewake_channel.spice"
 BENCHES = ROOT / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import noise_blocks  # noqa: E402
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
@@ -140,51 +144,10 @@ class Channel:
 # ngspice results
 
 def read_raw(path):
-    """Vectors of an ngspice ASCII raw file with one plot, {name: array}. Missing, short or garbled fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    header, names, start = {}, [], None
-    for index, line in enumerate(lines):
-        if line.startswith("Values:"):
-            start = index + 1
-            break
-        if line.startswith("\t") and "Variables" in header:
-            fields = line.split("\t")
-            if len(fields) < 3 or fields[1].strip() != str(len(names)):
-                raise ValueError(f"{path}: garbled variable line {index + 1}")
-            names.append(fields[2].strip().lower())
-        elif ":" in line:
-            key, _, value = line.partition(":")
-            header[key.strip()] = value.strip()
-    try:
-        count, points = int(header["No. Variables"]), int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise ValueError(f"{path}: no variable or point count") from None
-    if start is None or count != len(names) or points < 1:
-        raise ValueError(f"{path}: {len(names)} variables against {count}, or no values")
-    complex_values = "complex" in header.get("Flags", "")
-    tokens = " ".join(lines[start:]).split()
-    if len(tokens) != points * (count + 1):
-        raise ValueError(f"{path}: {len(tokens)} numbers for {points} points of {count} variables")
-    table = np.empty((points, count), dtype=complex if complex_values else float)
-    try:
-        for point in range(points):
-            row = tokens[point * (count + 1):(point + 1) * (count + 1)]
-            if int(row[0]) != point:
-                raise ValueError(f"{path}: point {row[0]} out of order")
-            for column, token in enumerate(row[1:]):
-                if complex_values:
-                    real, _, imag = token.partition(",")
-                    table[point, column] = complex(float(real), float(imag))
-                else:
-                    table[point, column] = float(token)
-    except (ValueError, IndexError) as error:
-        raise ValueError(f"{path}: garbled values ({error})") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: values that are not finite")
-    return {name: table[:, column] for column, name in enumerate(names)}
+    """Vectors of an ngspice ASCII raw file with one plot, {name: array}, names in lower case.
+    Missing, short or garbled fails."""
+    names, table = noise_blocks.read_raw(path, min_points=1)
+    return {name.strip().lower(): table[:, column] for column, name in enumerate(names)}
 
 
 def vector(results, name):

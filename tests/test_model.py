@@ -332,45 +332,10 @@ RAW_AC = (
     '\t-5.000000000e+00,3.000000000e+00\n'
     '\n'
 )
-RAW_AC_SHORT = (
-    'Title: * known answer\n'
-    'Date: none\n'
-    'Plotname: AC Analysis\n'
-    'Flags: complex\n'
-    'No. Variables: 2\n'
-    'No. Points: 3\n'
-    'Variables:\n'
-    '\t0\tfrequency\tfrequency grid=3\n'
-    '\t1\tv(out)\tvoltage\n'
-    'Values:\n'
-    ' 0\t1.000000000e+02,0.000000000e+00\n'
-    '\t-1.000000000e+01,1.000000000e-01\n'
-    '\n'
-    ' 1\t1.000000000e+03,0.000000000e+00\n'
-    '\t-9.500000000e+00,2.500000000e-01\n'
-    '\n'
-)
-RAW_AC_GARBLED = (
-    'Title: * known answer\n'
-    'Date: none\n'
-    'Plotname: AC Analysis\n'
-    'Flags: complex\n'
-    'No. Variables: 2\n'
-    'No. Points: 3\n'
-    'Variables:\n'
-    '\t0\tfrequency\tfrequency grid=3\n'
-    '\t1\tv(out)\tvoltage\n'
-    'Values:\n'
-    ' 0\t1.000000000e+02,0.000000000e+00\n'
-    '\t-1.000000000e+01,1.000000000e-01\n'
-    '\n'
-    ' 1\t1.000000000e+03,0.000000000e+00\n'
-    '\t-9.5e+00;2.5e-01x\n'
-    '\n'
-    ' 2\t1.000000000e+04,0.000000000e+00\n'
-    '\t-5.000000000e+00,3.000000000e+00\n'
-    '\n'
-)
+# the last point left out, and one value garbled
+RAW_AC_SHORT = RAW_AC[:RAW_AC.index(" 2\t")]
+RAW_AC_GARBLED = RAW_AC.replace("\t-9.500000000e+00,2.500000000e-01", "\t-9.5e+00;2.5e-01x")
+assert RAW_AC_SHORT != RAW_AC and RAW_AC_GARBLED != RAW_AC
 
 
 class Results(unittest.TestCase):
