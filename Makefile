@@ -4,7 +4,7 @@ CONFIG := signoff/piewake.toml
 CORNER ?= tt_1v20_27
 JOBS ?= $(shell nproc)
 
-.PHONY: build test tt corners mc wake wake-counts crossings handover overload characterise layout layout-gds layout-rules model datasheet seq-bench seq-flow flow rtl-build own-tests
+.PHONY: build test tt corners mc wake wake-counts crossings handover overload rewake characterise layout layout-gds layout-rules model datasheet seq-bench seq-flow flow rtl-build own-tests
 
 build: rtl-build layout-gds
 
@@ -14,8 +14,12 @@ include flow/flow.mk
 include model/model.mk
 include doc/datasheet.mk
 
+# Every channel bench and the model at typical, without mismatch, which make mc runs. The wake
+# bench goes first because it is the longest.
+TYPICAL_BENCHES := wake idle function gain thd noise psr loop slew adaptive startup drift offset band model
+
 tt: build
-	$(SIGNOFF) sim $(CONFIG) idle function gain thd noise loop slew adaptive startup --corner tt_1v20_27 --samples 0 --out build/tt
+	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt_1v20_27 --samples 0 -j $(JOBS) --out build/tt
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --out build/wake_$(CORNER)
@@ -24,13 +28,14 @@ wake: build
 wake-counts: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --at settle_count=64,176 --out build/wake_counts_$(CORNER)
 
-# fast and hot at low supply, outside the locked corners
+# fast and hot at low supply, and fast and cold, outside the locked corners
 crossings: build
 	$(SIGNOFF) sim $(CONFIG) idle gain thd psr loop slew adaptive startup drift wake --corner ff_1v32_85 --at vdd=1.08 --samples 0 --out build/crossings
+	$(SIGNOFF) sim crossings/fast_cold.toml idle gain thd psr loop slew adaptive startup drift wake --corner ff_1v32_m20 --samples 0 --out build/crossings_fast_cold
 
 # Every channel and block bench at the two outer corners, each corner in its own folder, with
 # the printed output kept beside it.
-CHANNEL_BENCHES := idle wake function gain thd noise loop offset drift startup slew adaptive
+CHANNEL_BENCHES := idle wake function gain thd noise psr loop offset drift startup slew adaptive band
 OUTER_CORNERS := ss_1v08_m20 ff_1v32_85
 
 corners: build
@@ -62,6 +67,13 @@ overload: build
 	@echo "$(SIGNOFF) sim benches/cases.toml overload --corner $(CORNER) --out build/overload/$(CORNER)"
 	@$(SIGNOFF) sim benches/cases.toml overload --corner $(CORNER) --out build/overload/$(CORNER) \
 		> build/overload/$(CORNER).txt 2>&1; status=$$?; cat build/overload/$(CORNER).txt; exit $$status
+
+# silent re-wake after 500 us and 200 ms of power-down, a listed case outside CI
+rewake: build
+	@mkdir -p build/rewake
+	@echo "$(SIGNOFF) sim benches/cases.toml rewake --corner $(CORNER) --out build/rewake/$(CORNER)"
+	@$(SIGNOFF) sim benches/cases.toml rewake --corner $(CORNER) --out build/rewake/$(CORNER) \
+		> build/rewake/$(CORNER).txt 2>&1; status=$$?; cat build/rewake/$(CORNER).txt; exit $$status
 
 characterise:
 	python3 doc/characterise.py

@@ -11,7 +11,7 @@ from netlist import subckt_mos
 # Each device of the run lands in exactly one group, matched on its instance path.
 GROUPS = [
     ("follower", r"xchannel\.xbuffer\.xmf\."),
-    ("gate_element", r"xchannel\.xbuffer\.xmr\w*\."),
+    ("gate_element", r"xchannel\.xbuffer\.x(mr\w*|clift)\."),
     ("buffer_source", r"xchannel\.xbuffer\.x(mcs|rcs)\."),
     ("bias", r"xchannel\.xbias\."),
     ("ota", r"xchannel\.xota\."),

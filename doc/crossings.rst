@@ -12,27 +12,41 @@ with the OTA extracted:
 - passives against transistors runs from ``crossings/passives.toml``, which includes
   ``signoff/piewake.toml`` and adds slow transistors with bcs resistors and capacitors at 1.08 V and
   -20 C (ss_rbcs_1v08_m20), and fast transistors with wcs resistors and capacitors at 1.32 V and 85 C
-  (ff_rwcs_1v32_85).
+  (ff_rwcs_1v32_85);
+- fast and cold runs from ``crossings/fast_cold.toml``, which adds the ff process at 1.32 V and -20 C
+  (ff_1v32_m20). It is not one of the three crossings that the specification names, and was added
+  when the fast process below 85 C showed a THD and a drift problem (design notes, Pseudo-resistors
+  over the corners).
 
-========================= ============ ================= ================= ===============
-row (bench)               limit        ss_rbcs_1v08_m20  ff_rwcs_1v32_85   ff_1v32_85 at
+========================= ============ ================= ================= =============== ============
+row (bench)               limit        ss_rbcs_1v08_m20  ff_rwcs_1v32_85   ff_1v32_85 at   ff_1v32_m20
                                                                            1.08 V
-========================= ============ ================= ================= ===============
-quiescent_current (idle)  120 uA       33.7              71.7              70.6
-power_down_current (idle) 2 uA         0.0033            0.549             0.485
-gain (gain)               19.5 to 20.5 20.15             20.08             20.02
-thd (thd)                 1 %          0.276             0.508             0.540
-supply_rejection (psr)    40 dB        52.3              54.6              50.8
-ota_slew (slew)           1.5 V/us     2.15              3.40              2.81
-loop_stability (loop)     45 deg       61.4              61.3              62.0
-adaptive_gain (adaptive)  0.9          0.799             0.829             0.756
-bias_startup (startup)    50 us        0.268             0.161             0.101
-wake_drift (drift)        20 mV                                            13.2
-wake_settle (wake)        20 mV                                            2.63
-wake_tone (wake)          1 %                                              0.053
-========================= ============ ================= ================= ===============
+========================= ============ ================= ================= =============== ============
+quiescent_current (idle)  120 uA       33.7              71.7              70.6            47.8
+power_down_current (idle) 2 uA         0.0033            0.548             0.485           0.078
+gain (gain)               19.5 to 20.5 20.17             20.05             19.99           20.19
+thd (thd)                 1 %          0.140             0.442             0.520           0.429
+supply_rejection (psr)    40 dB        52.1              54.5              50.7            48.5
+ota_slew (slew)           1.5 V/us     2.17              3.40              2.83            4.33
+loop_stability (loop)     45 deg       61.7              61.0              61.8            62.6
+adaptive_gain (adaptive)  0.9          0.799             0.829             0.756           0.892
+bias_startup (startup)    50 us        0.268             0.161             0.101           0.153
+wake_drift (drift)        20 mV        4.72              7.13              7.58            11.3
+wake_settle (wake)        20 mV                                            7.64            2.07
+wake_tone (wake)          1 %                                              0.204           0.085
+========================= ============ ================= ================= =============== ============
 
-Every row held at all three crossings, and every powered-down bench solved its operating point
-there (``signoff sim`` of each bench on the sources of this table's commit). The fast and hot
-crossing at 1.08 V first gave 1.03 V/us of falling slew on an earlier OTA, which led to shorter
-diode loads (see the design notes).
+Every row held at all four crossings, and every powered-down bench solved its operating point
+there (``signoff sim`` of each bench, outside CI, on the sources of this table's commit with the
+OTA extracted). The subtractor gain A at the fast and cold crossing, 0.892, is the closest any
+figure comes to its limit there. The fast and hot crossing at 1.08 V first gave 1.03 V/us of
+falling slew on an earlier OTA, which led to shorter diode loads (see the design notes). Before the
+gate elements at ``in`` were narrowed and lifted at wake, the drift at ff_1v32_m20 was 32.4 mV, and
+the first version of the new stack bias gave 2.17% THD there.
+
+The thinnest margin found inside the ranges is the drift on the ff process at 1.08 V and 27 C,
+19.4 mV against 20 (``signoff sim drift --corner ff_1v32_85 --at vdd=1.08 --at temp=27``). There
+the stack drops 24 mV, because the input pair's gate current at 1.08 V is about 1.4 times that at
+1.32 V, and the stack's sink carries little of its leakage share at 27 C. Shorter gate elements at
+``in`` took it to 18.3 mV in a scratch sweep and cost margin at ss_1v08_m20 and ff_1v32_85, so they
+were not kept.

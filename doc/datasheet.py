@@ -20,6 +20,14 @@ VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 AUDIO = (20.0, 20e3)
 THD_LEVELS_MV = [1, 2, 3, 5, 7, 10, 14, 20]
+PARASITICS = {"c": "C only", "rc": "RC"}
+STATUS = re.compile(r"(not measured|measured|met|missed)( on the schematic)?( \(stretch\))?")
+
+# Benches whose figures come from the sequencer rather than from a simulation of the channel
+LOGIC_SOURCES = {
+    "seq_bench": ("RTL", "in the sequencer's RTL simulation"),
+    "seq_flow": ("flow", "in the sequencer's OpenROAD flow"),
+}
 
 # Rows that the model predicts too, with the model bench's figure
 MODEL_FIGURES = {"gain": "gain_db", "thd": "thd_pct", "noise": "noise_uvrms", "supply_rejection": "psr_db"}
@@ -125,8 +133,9 @@ def read_status(path):
     return rows
 
 
-def read_specs(config):
-    """[[spec]] rows of a configuration and its includes, included rows first, and its corners."""
+def read_config(config):
+    """[[spec]], [[corner]], [[bench]] and [[cell]] entries of a configuration and its includes, included
+    entries first."""
     config = Path(config)
     if not config.is_file():
         raise ValueError(f"{config} is missing")
@@ -134,13 +143,64 @@ def read_specs(config):
         data = tomllib.loads(config.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{config} is garbled: {error}") from None
-    specs, corners = [], []
+    entries = {"spec": [], "corner": [], "bench": [], "cell": []}
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        more_specs, more_corners = read_specs(ROOT / include)
-        specs += more_specs
-        corners += more_corners
-    return specs + data.get("spec", []), corners + data.get("corner", [])
+        for key, more in read_config(ROOT / include).items():
+            entries[key] += more
+    for key in entries:
+        entries[key] += data.get(key, [])
+    return entries
+
+
+def read_specs(config):
+    """[[spec]] rows of a configuration and its includes, included rows first, and its corners."""
+    entries = read_config(config)
+    return entries["spec"], entries["corner"]
+
+
+def parse_status(text):
+    """(verdict, stretch) from a status of the sign-off command's table."""
+    match = STATUS.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"unknown status {text!r}")
+    return match.group(1), bool(match.group(3))
+
+
+def status_text(text, source):
+    """The sign-off command's status with the netlists that made the figure in place of its own words."""
+    verdict, stretch = parse_status(text)
+    words = verdict if verdict == "not measured" else f"{verdict} {source}"
+    return words + (" (stretch)" if stretch else "")
+
+
+def transistor_netlists(extracted, cells):
+    """How a channel bench simulates the blocks: the extracted ones with their parasitics, the rest as
+    schematics."""
+    parts = []
+    for name in extracted:
+        kinds = [cell.get("parasitics") for cell in cells if cell.get("name") == name]
+        if len(kinds) != 1 or kinds[0] not in PARASITICS:
+            raise ValueError(f"the run extracted {name}, and the configuration gives it no known parasitics")
+        parts.append(f"{name} extracted ({PARASITICS[kinds[0]]})")
+    if not parts:
+        return "the transistors with every block as a schematic"
+    return f"the transistors with {' and '.join(parts)} and the other blocks as schematics"
+
+
+def row_source(spec, benches, transistors):
+    """(short, long) names of what made a row's figure, the long one to follow a verdict."""
+    bench = spec["figure"].split(".")[0]
+    if bench == "model":
+        return "model", "on the model"
+    if bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench]
+    known = {entry.get("name"): entry for entry in benches}
+    if bench not in known:
+        raise ValueError(f"row {spec['name']} takes its figure from {bench}, which is no bench of the configuration")
+    if known[bench].get("no_corners"):
+        raise ValueError(f"row {spec['name']} takes its figure from {bench}, a bench of no known netlist")
+    return "transistors", f"on {transistors}"
 
 
 def limit_text(spec):
@@ -213,6 +273,25 @@ def offset_samples(run, corner):
     if len(folders) < 2:
         raise ValueError(f"the offset bench has {len(folders)} mismatch samples at {corner} in {run}")
     return np.array([printed_figure(folder / "run.log", "vos_mv") for folder in folders])
+
+
+def band_edges(run, corners):
+    """Band figures at each corner from the band bench's logs, or None when the run has no band bench.
+
+    Each corner gives the high-pass and low-pass corners of the channel, the corners of the gate node and
+    of the stack alone, and the rest level and element current of the gate node, all as printed.
+    """
+    if not (Path(run) / "spec" / "band").is_dir():
+        return None
+    names = ("hp_hz", "lp_hz", "in_hp_hz", "stack_hp_hz", "in_rest_mv", "in_element_pa")
+    edges = {}
+    for corner, folder in bench_folders(run, "band", corners).items():
+        figures = {name: printed_figure(folder / "run.log", name) for name in names}
+        low, high = figures["hp_hz"], figures["lp_hz"]
+        if not 0 < low < 1e3 < high:
+            raise ValueError(f"{folder / 'run.log'}: the band edges {low:g} and {high:g} Hz do not enclose 1 kHz")
+        edges[corner] = figures
+    return edges
 
 
 def model_results(run, corners):
@@ -402,25 +481,14 @@ def finish(figure, axes, path, caption):
 
 # Document
 
-def source_of(spec, netlists, extracted):
-    if spec["figure"].startswith("model."):
-        return "model"
-    words = []
-    for netlist in netlists:
-        if netlist == "schematic" and extracted:
-            words.append(f"schematic, {', '.join(extracted)} extracted")
-        else:
-            words.append(netlist)
-    return "; ".join(words)
-
-
-def results_table(specs, figures, status, model_figures, typical, extracted):
+def results_table(specs, figures, status, model_figures, typical, sources):
     lines = ["| row | from | least | typical | greatest | unit | limit | mismatch | status |",
              "|---|---|---|---|---|---|---|---|---|"]
     for spec in specs:
         name, unit = spec["name"], spec.get("unit", "")
         summary = summarise(figures, name, typical)
         judged = status.get(spec.get("about", ""))
+        short, long = sources(spec)
         label = name.replace("_", " ") + (" (stretch)" if spec.get("stretch") else "")
         if summary["count"]:
             spread = ""
@@ -429,18 +497,18 @@ def results_table(specs, figures, status, model_figures, typical, extracted):
                 spread = f"{count} samples, {low:.4g} to {high:.4g}, sigma {sigma:.3g}"
             elif "statistic" in summary:
                 spread = summary["statistic"]
-            cells = [label, source_of(spec, summary["netlists"], extracted), number(summary["least"]),
+            cells = [label, short, number(summary["least"]),
                      number(summary["typical"]), number(summary["greatest"])]
         elif judged:
             # A row that signoff judged but wrote no figure for keeps the table's own range.
             spread = spec.get("statistic", "")
             if "samples" in spec:
                 spread = f"{spread} of the samples".strip()
-            cells = [label, source_of(spec, ["schematic"], extracted), judged["least"], "", judged["greatest"]]
+            cells = [label, short, judged["least"], "", judged["greatest"]]
         else:
             lines.append(f"| {label} | | | | | {unit} | {limit_text(spec)} | | no figure in this run |")
             continue
-        state = judged["status"] if judged else "not judged in this run"
+        state = status_text(judged["status"], long) if judged else "not judged in this run"
         lines.append("| " + " | ".join(cells + [unit, limit_text(spec), spread, state]) + " |")
         if name in model_figures:
             values = model_figures[name]
@@ -459,7 +527,7 @@ def pending_rows(path):
     return re.findall(r"^piewake:spec:(\w+)\s", path.read_text(), re.MULTILINE)
 
 
-def open_rows(specs, figures, status, corners, pending):
+def open_rows(specs, figures, status, corners, pending, sources):
     """Each pending row with its figure at every corner of the run."""
     lines = ["| row | limit | " + " | ".join(corners) + " | unit | status |",
              "|---|---|" + "---|" * len(corners) + "---|---|"]
@@ -471,7 +539,8 @@ def open_rows(specs, figures, status, corners, pending):
             found = [figure.value for figure in figures if figure.row == spec["name"] and figure.corner == corner
                      and figure.sample is None and figure.statistic is None]
             cells.append(", ".join(f"{value:.4g}" for value in found))
-        judged = status.get(spec.get("about", ""), {}).get("status", "no figure in this run")
+        judged = status.get(spec.get("about", ""), {}).get("status")
+        judged = status_text(judged, sources(spec)[1]) if judged else "no figure in this run"
         lines.append(f"| {spec['name'].replace('_', ' ')} | {limit_text(spec)} | " + " | ".join(cells)
                      + f" | {spec.get('unit', '')} | {judged} |")
     return lines
@@ -532,7 +601,8 @@ def main(argv=None):
     plots = out / "plots"
     plots.mkdir(parents=True, exist_ok=True)
     name = run_name(run)
-    specs, corner_specs = read_specs(arguments.config)
+    config = read_config(arguments.config)
+    specs, corner_specs = config["spec"], config["corner"]
     corners = [corner["name"] for corner in corner_specs]
     typical = next(corner["name"] for corner in corner_specs if corner.get("process") == "tt")
     figures = read_values(run / "spec" / "values.csv")
@@ -542,6 +612,9 @@ def main(argv=None):
         raise ValueError(f"values.csv holds corners that the configuration lacks: {', '.join(unknown)}")
     ran = [corner for corner in corners if any(figure.corner == corner for figure in figures)]
     extracted = sorted(folder.name for folder in (run / "cells").glob("*") if folder.is_dir())
+    transistors = transistor_netlists(extracted, config["cell"])
+    for spec in specs:
+        row_source(spec, config["bench"], transistors)
 
     # Model at every corner of the run
     model_run = Path(arguments.model_run) if arguments.model_run else run
@@ -629,8 +702,9 @@ def main(argv=None):
     context = {
         "run": relative(run), "name": name, "corners": corners, "ran": ran, "typical": typical,
         "corner_specs": corner_specs, "specs": specs, "figures": figures, "status": status,
-        "model_figures": model_figures, "params": params, "extracted": extracted, "offsets": offsets,
-        "noise_ranked": noise_ranked, "band": blocks_at_typical[0],
+        "model_figures": model_figures, "params": params, "transistors": transistors, "offsets": offsets,
+        "noise_ranked": noise_ranked, "band": blocks_at_typical[0], "band_edges": band_edges(run, ran),
+        "sources": lambda spec: row_source(spec, config["bench"], transistors),
     }
     (out / "datasheet.md").write_text(document(context, results_table) + "\n")
 
@@ -738,14 +812,16 @@ def document(context, table):
         "",
         f"Each figure comes from the run named on the first line (`{run}`), at the corners "
         f"{', '.join(context['ran'])}. The least and greatest are over those corners and the typical figure is "
-        f"at {typical}. Figures from transistors give the netlists that made them. Model figures come from the "
-        "model bench's parameters at the same corner and are shown for comparison. The status is the sign-off "
-        "command's own. The noise figure is an estimate from `.noise` at the audio operating point, because "
-        "ngspice has no periodic noise analysis.",
+        f"at {typical}. The status gives the sign-off command's verdict and the netlists that made the figure. "
+        f"The channel's rows come from {context['transistors']}. The model's rows come from the model, and "
+        "the sequencer's rows from its RTL simulation and its OpenROAD flow. Model figures beside a channel row come "
+        "from the model bench's parameters at the same corner and are shown for comparison. The noise figure is "
+        "an estimate from `.noise` at the audio operating point, because ngspice has no periodic noise analysis.",
         "",
     ]
     lines += table(context["specs"], figures, context["status"], context["model_figures"], typical,
-                   context["extracted"])
+                   context["sources"])
+    lines += [""] + band_lines(context["band_edges"], run)
     offsets = context["offsets"]
     lines += [
         "",
@@ -774,7 +850,7 @@ def document(context, table):
         f"![Gain against frequency](plots/gain.png)",
         "",
         f"Gain from the open-circuit voltage to `out` at every corner, from the ac sweep of the noise bench "
-        f"(transistors, {', '.join(context['extracted']) or 'no block'} extracted) and from the model (`{run}`).",
+        f"({context['transistors']}) and from the model (`{run}`).",
         "",
         f"![Input-referred noise](plots/noise.png)",
         "",
@@ -810,8 +886,45 @@ def document(context, table):
         "",
     ]
     lines += open_rows(context["specs"], figures, context["status"], context["ran"],
-                       pending_rows(ROOT / "signoff" / "pending"))
+                       pending_rows(ROOT / "signoff" / "pending"), context["sources"])
     return "\n".join(lines)
+
+
+def markdown_table(header, rows):
+    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + ["| " + " | ".join(row) + " |" for row in rows]
+
+
+def band_lines(edges, run):
+    """The band edges at every corner of the run, or a sentence saying that the run has none."""
+    if edges is None:
+        return [f"The run (`{run}`) holds no band bench, so the band edges are not given."]
+    lines = [
+        "The band edges are where the gain from the open-circuit voltage falls 3 dB below its value at 1 kHz, "
+        f"from the ac sweep of the band bench at the audio operating point (`{run}`). The low edge has two "
+        "parts, the gate node `in` (v(in)/v(voc)) and the stack across Cf (v(out)/v(bufout)).",
+        "",
+    ]
+    lines += markdown_table(
+        ["corner", "high-pass (Hz)", "`in` alone (Hz)", "stack alone (Hz)", "low-pass (kHz)"],
+        [[corner, f"{band['hp_hz']:.3g}", f"{band['in_hp_hz']:.3g}", f"{band['stack_hp_hz']:.3g}",
+          f"{band['lp_hz'] / 1e3:.3g}"] for corner, band in edges.items()])
+    lines += [
+        "",
+        "Each pseudo-resistor carries a gate current, and for a node of capacitance C that carries Ig its corner "
+        "times its DC drop is about Ig / (2 pi C). The drop becomes output drift after each wake, so the corner "
+        "cannot come down further than the drift allows. At `in` the bound is the following.",
+        "",
+    ]
+    lines += markdown_table(
+        ["corner", "gate current (pA)", "drop at `in` (mV)", "corner of `in` (Hz)", "corner x drop (V.Hz)"],
+        [[corner, f"{band['in_element_pa']:.3g}", f"{band['in_rest_mv']:.3g}", f"{band['in_hp_hz']:.3g}",
+          f"{band['in_hp_hz'] * band['in_rest_mv'] / 1e3:.2g}"] for corner, band in edges.items()])
+    lines += [
+        "",
+        "A lower corner at `in` at the fast corner needs a larger drop there, which `in` must climb after each "
+        "wake from its rest at `vss` in power-down, and that climb breaks the wake rows.",
+    ]
+    return lines
 
 
 CHANGES = [
@@ -825,8 +938,9 @@ CHANGES = [
     "works around a virtual ground. The rppd divider holds `ref` and the summing node near 0.6 of the supply, "
     "which keeps the NMOS tail in saturation at 1.08 V and -20 C.",
     "",
-    "The off-chip input high-pass and output low-pass became on-chip elements. The high-pass is the "
-    "pseudo-resistor stack across Cf, and the low-pass is the OTA's closed-loop pole with its load. A "
+    "The off-chip input high-pass and output low-pass became on-chip elements. The high-pass comes from "
+    "the two pseudo-resistors, the gate element at `in` and the stack across Cf, and the low-pass is the "
+    "OTA's closed-loop pole with its load. A "
     "pseudo-resistor's time constant is far too long for a 200 us wake, so a fast-settle phase shorts Cf "
     "while the bias starts and Cin charges, and the sequencer opens it after the programmed count.",
     "",

@@ -323,6 +323,8 @@ Drift at tt_1v20_27, three attempts
    moves about six times between tt and ff, where a tail unit moves 1.7 times. A stack bias mixed
    from a tail unit would change the architecture and is left open. With gmin at 1e-15 S and the
    power-down holds the row reads 29.1, 14.6 and 16.2 mV (``signoff sim drift`` at each corner).
+   A sink on the core's ``nbias`` line later met the row at every corner (see Pseudo-resistors
+   over the corners).
 
 Powered-down start solved only by the transient fallback
    At ss_1v08_m20 plain Newton, both gmin steppings and source stepping failed for every bench
@@ -435,6 +437,180 @@ THD window inside the high-pass start-up
    stack and Cf leaves a decaying offset whose time constant is near 2 ms at ff_1v32_85, so an 8 mV
    ramp in the window already read as about 1% THD. The bench now runs 10 ms and measures the last
    two cycles.
+
+Pseudo-resistors over the corners
+---------------------------------
+
+Both pseudo-resistors carry a gate current, the follower's at ``in`` and the input pair's at
+``sum``, and for a node of capacitance C that carries Ig through its element the high-pass corner
+times the DC drop is about Ig / (2 pi C). The drop turns into output drift after each wake, so a
+node is at its best when its drop sits on the drift budget at every corner. The gate current grows
+about 3.5 times from tt_1v20_27 to ff_1v32_85, so the element's conductance should grow about as
+fast.
+
+Stack bias from the core line
+   The stack's gates used to be set by sinks gated from ``rbias``. ``rbias`` collapses to about 5 mV
+   at ff_1v32_85, so those sinks carried 7.2, 8.2 and 48 nA at ss, tt and ff, and the stack dropped
+   17.4, 28.1 and 12.4 mV. Lone sinks on ``nbias`` in a scratch op showed that the length of the
+   sink sets how it tracks: at a drain of 0.5 V a 0.5u/2u device gave 0.44, 1 and 2.1 times its tt
+   current at ss, tt and ff, a 0.5u/4u device 0.57, 1 and 1.8, a 1u/10u device 0.95, 1 and 1.24, and
+   a 4u/10u device on ``rbias`` 0.97, 1 and 5.5. A first version with one 0.75u/4u sink on ``nbias``
+   gave drops of 12.9, 13.7 and 14.7 mV, a drift of 15.4, 4.8 and 14.6 mV and THD of 0.040, 0.24
+   and 0.59% at the three corners (``signoff sim drift`` and ``thd``).
+
+Stack conductance against the replica's current
+   The first sizing scaled the sink as if the stack's conductance followed the replica's current
+   one for one, and left 17.8 mV at tt_1v20_27 where 13.6 was expected. The 0.15u elements have a
+   subthreshold slope factor near 1.74 against about 1.4 for a wide replica (a 21 mV step of the
+   gates gave 1.59 times the conductance at tt), so the stack's conductance moves about as the 0.8th
+   power of the replica's current. The sink was sized again from scratch operating points.
+
+Hold sink out of saturation at ss_1v08_m20
+   With a separate sink for the hold bias, ``holdbias`` sat 60 mV above ``vss`` at ss_1v08_m20. That
+   sink carried 27% less than the replica's, the hold diode's drop was smaller, and the holds kept
+   the gates 3 mV above ``pgate`` (scratch op at ss_1v08_m20). The gates start at ``pgate`` after
+   fast settle and then move to the hold level with the holds' time constant, which is the mechanism
+   of the old drift at ss_1v08_m20. The replica and the hold diode are now equal and in series on
+   one sink, and the gates sit within 1 mV of ``pgate`` at every corner.
+
+THD at fast and cold
+   The review of the first version ran ``thd`` at the ff process with 1.32 V and -20 C and found
+   2.17% against 1% (0.40% before the change). There the stack fell to 2.0e9 ohm with 4.3 mV of drop.
+   Two things caused it. The core copy does not follow the temperature of the gate current, which
+   is 2.1 pA at -20 C and 4.7 pA at 85 C on the ff process. And the wide replica (7.25u/1u) did not
+   track the 0.15u elements: the stack's resistance times the 0.8th power of the sink current went
+   from 2.1e10 at ff and -20 C to 9.8e10 at tt_1v20_27, 4.6 times apart, and 13 times over nine
+   corners of process, supply and temperature. The replica and the hold diode are now drawn in 0.15u
+   fingers, which brought that spread to 2.3 times over the same nine corners, and the sink mixes a
+   1.2u/4u core copy with a 7u/1u device on ``rbias``, whose current follows the hot corners'
+   leakage. The replica and the sink are twice the size of the first scratch version of this bias,
+   so that ``pgate`` comes within 1 mV of its level 63 us after enable at ss_1v08_m20, where the
+   smaller one took more than 95 us (scratch ``drift`` probes). At the end of the shortest count
+   it is 0.6 mV high. The channel then gave (scratch operating points, ``thd`` and ``drift`` by
+   ``signoff sim``):
+
+   =============== ======= ========= ======== ======= =========
+   corner          Ig, pA  R, ohm    drop, mV THD, %  drift, mV
+   =============== ======= ========= ======== ======= =========
+   tt_1v20_27      1.36    9.9e9     13.4     0.033   15.0
+   ss_1v08_m20     0.38    2.4e10    9.0      0.17    3.1
+   ff_1v32_85      4.47    3.2e9     14.4     0.57    14.8
+   ff, 1.32 V, -20 2.05    6.2e9     12.7     0.44
+   ff, 1.32 V, 27  2.32    5.9e9     13.7
+   ff, 1.08 V, 85  6.45    3.6e9     22.9
+   tt, 1.2 V, -20  1.07    9.9e9     10.5
+   tt, 1.2 V, 85   1.51    7.4e9     11.1
+   ss, 1.08 V, 85  0.22    1.4e10    3.1
+   =============== ======= ========= ======== ======= =========
+
+   The fast corner at 1.08 V and 85 C keeps the largest drop, because its gate current is 1.4 times
+   that at 1.32 V.
+
+Larger Cf with Cin
+   Cf and both Cin plates 1.4 times larger in area, on the first version of the new bias, lowered
+   the stack's corner to 11.6 Hz at tt_1v20_27 and 42.6 Hz at ff_1v32_85, and the channel's high-pass
+   to 19.2 and 100 Hz. The stack's time constant grew with Cf, though, so it bled off less of the
+   rise at ``in``, and the dip at tt_1v20_27 reached 20.5 mV against the 20 mV row (scratch copies
+   of ``drift`` at the three corners; 5.6 and 14.9 mV at ss and ff). Meeting the row again would take
+   the stack's drop back down, which gives the corner back, so Cf and Cin were left as they are.
+
+Re-wake after a short and a long power-down
+   ``pgate``, ``ref``, ``bufout`` and ``pbias`` reach their power-down levels within 50 us, so a
+   re-wake starts the bias from the cold-start state. The channel keeps charge through 500 us of
+   power-down on the stack's inner nodes and on ``out`` at ss_1v08_m20 (0.35 V), and ``in`` is
+   pushed 0.5 to 0.6 mV below ``vss`` at ss and ff when ``bufout`` falls through the lift. After
+   500 us off, the settle figure was 0.85, 0.43 and 4.03 mV and the drift 5.9, 5.6 and 5.1 mV at
+   tt, ss and ff, against 0.83, 3.59 and 5.56 mV and 7.2, 3.7 and 5.6 mV after 200 ms off (``make
+   rewake`` at each corner). After 200 ms the figures at tt and ff matched the cold start's
+   within 0.03 mV. At ss the inner nodes still sat near 0.1 V, since they take about 1 s, and a
+   cold start there gives a drift of 5.5 mV (``drift``). Before the lift at ``in`` the short
+   power-down gave 6.2, 4.9 and 7.1 mV against 15.0, 3.1 and 14.8 from a cold start, so ``in``
+   keeping its level through a short power-down was then the larger effect.
+
+Drift at the fast process below 85 C
+   The fast and cold crossing (ff process, 1.32 V, -20 C) gave 32.4 mV of drift, and the same
+   process gave 35.8 mV at 0 C and 27.3 mV at 27 C, with the 0.3u gate elements at ``in``
+   (``signoff sim drift`` with ``crossings/fast_cold.toml`` and ``--at temp``; the landed channel
+   gave 33.7 and 38.0 mV at -20 and 0 C). The follower's gate current is 10.7 and 13.6 pA there, against 4.75 pA at
+   tt_1v20_27, but ``rbias`` holds the 0.3u elements near 1.2e9 to 1.9e9 ohm on every process below
+   85 C, so ``in`` rests at 19 and 16 mV. It starts from about 2.6 mV after wake and climbs the rest
+   through the gate current alone, 2 to 3 mV per ms, and the output dips by ten times that climb.
+   Lone elements on ``rbias`` in a scratch op showed that a 0.15u element conducts 2.7 to 3.2 times
+   more on the ff process than on tt below 85 C, where a 0.3u element conducts 1.3 to 1.8 times
+   more, close to the follower's 2.3 to 2.9. The elements are now 0.15u/110u, and ``in`` rests at
+   4 to 11 mV over nine corners of process, supply and temperature. A 6u square cap_cmim from
+   ``bufout`` to ``in`` then lifts ``in`` by 6 to 8 mV at wake, when ``bufout`` steps up by 0.34 to
+   0.46 V, so most of the drop is in place before the row's window opens.
+
+   ============= ============================ ============================
+   corner        drift, 0.3u elements (mV)    drift, 0.15u with lift (mV)
+   ============= ============================ ============================
+   tt_1v20_27    15.0                         7.3
+   ss_1v08_m20   3.1                          5.5
+   ff_1v32_85    14.8                         5.6
+   ff, 1.32, 27  27.3                         14.3
+   ff, 1.32, 0   35.8                         14.2
+   ff, 1.32, -20 32.4                         11.3
+   ff, 1.08, -20 27.0                         15.4
+   ff, 1.08, 85                               7.6
+   tt, 1.2, -20                               3.6
+   tt, 1.2, 85                                6.5
+   ss, 1.08, 85                               5.7
+   ============= ============================ ============================
+
+   The cost is at ff_1v32_85, where the narrow elements leak more. ``in`` drops 5.1 mV there
+   instead of 5.7, its corner rises from 88 to 104 Hz, the channel's high-pass from 109 to 123 Hz,
+   and the noise from 84.8 to 94.0 uVrms. At tt_1v20_27 and ss_1v08_m20 the elements are higher in
+   resistance, so the noise fell from 33.6 to 32.4 and from 30.1 to 25.9 uVrms and the high-pass from
+   23.0 to 21.1 and from 17.7 to 9.3 Hz (``signoff sim`` of ``noise`` and ``band`` on a copy of the
+   tree). A lift of 9u square raised ``in`` 15 mV at ss_1v08_m20, twice its drop, and gave 28 mV of
+   drift there, so its size is set by the corner with the smallest drop.
+
+The gate element at ``in``
+   At ff_1v32_85 ``in`` carries 16.8 pA on about 5.2 pF, which bounds its corner times its drop at
+   about 0.5 V.Hz. Its corner is 104 Hz at 5.1 mV of drop. A 45 Hz corner would need about 11 mV of
+   drop and a gate below ``vss``, and ``in`` rests at ``vss`` in power-down, so after each wake it
+   would climb further through the element than the follower's step and the lift cover at that
+   corner, and the wake rows would break. The corner at ff_1v32_85 is stated with that bound in the
+   datasheet.
+
+The trade at each node, from scratch operating points and ac runs of the channel with the extracted
+OTA, before the work on the pseudo-resistors (old) and as built. The corner is the node's own -3 dB
+point, from v(in)/v(voc) for ``in`` and v(out)/v(bufout) for the stack. The drift is the ``drift``
+bench's figure for the whole channel (``signoff sim drift`` at each corner), and the rise is how far
+``in`` climbs from 1 ms after enable to its rest.
+
+========== =========== ====== ========= ======== ========== ================== ==========
+node       corner      Ig, pA R, ohm    drop, mV corner, Hz rise of ``in``, mV drift, mV
+========== =========== ====== ========= ======== ========== ================== ==========
+``in``,    tt_1v20_27  4.75   1.9e9     9.1      14.3       5.9                23.6
+old        ss_1v08_m20 1.49   1.9e9     2.8      16.2       0.1                9.7
+           ff_1v32_85  16.8   3.4e8     5.7      88.1       1.8                12.9
+``in``     tt_1v20_27  4.79   2.4e9     11.3     11.5       4.0                7.3
+           ss_1v08_m20 1.51   4.6e9     7.0      6.1        -1.1               5.5
+           ff_1v32_85  16.9   3.0e8     5.0      104        -0.4               5.6
+stack, old tt_1v20_27  1.34   2.1e10    28.1     7.6
+           ss_1v08_m20 0.38   4.6e10    17.4     3.1
+           ff_1v32_85  4.70   2.6e9     12.4     68.4
+stack      tt_1v20_27  1.36   9.9e9     13.4     16.3
+           ss_1v08_m20 0.38   2.4e10    9.0      6.1
+           ff_1v32_85  4.47   3.2e9     14.4     55.7
+========== =========== ====== ========= ======== ========== ================== ==========
+
+In the landed channel, ``in`` at tt_1v20_27 climbed from 3.2 mV at 1 ms to its rest at 9.1 mV with
+about 10 ms, and the output dipped by the buffer's gain times Cin/Cf times that climb, less what the
+stack bled off in the meantime. The stack's drop then rose on top, 28 mV at tt_1v20_27. Now the lift
+puts ``in`` near its rest at wake, so the larger parts left are the stack's rise and, at ff_1v32_85,
+``in`` settling down by a few mV. The channel's high-pass corner went from 16.4 to 21.0 Hz at
+tt_1v20_27, from 16.4 to 9.2 Hz at ss_1v08_m20 and from 118 to 122 Hz at ff_1v32_85.
+
+Model deck's operating point at ss_1v08_m20
+   With the new stack bias the model's OTA block deck at ss_1v08_m20 found no operating point by
+   Newton or by stepping, and the transient fallback left ``ref`` at 14 mV, which the model rejects.
+   The deck had no hint on ``ref``, because an earlier hint 5 mV off its rest had sent the same op to
+   a false state. With ``ref`` hinted at 0.6 of the supply, as the channel's benches do, the op
+   solves by gmin stepping at the three corners, and the model's gain at ss_1v08_m20 is within
+   0.013 dB of the transistors'.
 
 Model
 -----

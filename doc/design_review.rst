@@ -297,3 +297,261 @@ at every corner and at the ff crossing on a 1.08 V supply.
      - none new
      - Stays in the pending list with its three attempts.
      - Bench ``drift`` at every corner.
+
+Review of the landed channel
+----------------------------
+
+The channel as landed after supply rejection, the model and the flow was read from its netlists,
+decks, faults and pending list, and its band was run from the open-circuit voltage with ``in`` and
+the feedback path probed apart. One more finding each came from a review of the plan for the work
+beyond the specification (N1 and N2). The fixes below were made in the stack's bias, the band bench,
+``make tt`` and the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - M1
+     - The channel's high-pass corner is 118.6 Hz at ff_1v32_85, where the gain is 25 dB down at
+       20 Hz. Both pseudo-resistors fall five to eight times in resistance from tt to ff, because
+       their gates follow ``rbias``.
+     - high
+     - The stack's gates are now set from a mix of a core copy and a leakage-following device
+       through 0.15u-fingered diodes, and its drop is 9 to 14 mV at every corner. The stack's own
+       corner at ff_1v32_85 fell from 68 to 56 Hz. The gate node at ``in`` rose from 88 to 104 Hz
+       there, because its narrower elements follow the follower's gate current over process (see
+       U1), and the channel's corner is 122 Hz there, 21 Hz at tt_1v20_27 and 9.2 Hz at
+       ss_1v08_m20. Both band edges and the bound at ``in`` are stated at every corner in the
+       datasheet.
+     - Bench ``band`` at every corner (stretch rows band_low and band_high).
+   * - M2
+     - wake_drift at tt_1v20_27 is 23.6 mV against 20, from 1.4 pA across 1.8e10 ohm of stack, while
+       the stack is eight times lower at ff_1v32_85.
+     - high
+     - As M1. The stack is 9.9e9 ohm at tt_1v20_27 and 3.2e9 at ff_1v32_85. With the lift at ``in``
+       (U1) the drift is 7.3, 5.5 and 5.6 mV at the three corners.
+     - Bench ``drift`` (row wake_drift) at every corner.
+   * - M3
+     - The low-pass corner is 195, 131 and 354 kHz at the three corners, several times the 3 V
+       original's 20 kHz.
+     - medium
+     - Stated at every corner. It is the OTA's closed-loop pole with its 10 pF load, and lowering it
+       takes more load or less gm, which the slew at ss_1v08_m20 (1.69 V/us against 1.5) does not
+       allow.
+     - Bench ``band`` (stretch row band_high).
+   * - M4
+     - ``make tt`` leaves out ``wake``, ``psr``, ``drift`` and the model, and ends in an error that
+       reads as a broken build because the noise row misses.
+     - medium
+     - ``make tt`` runs every channel bench and the model at typical, ``wake`` first. The README says
+       that a non-zero exit is expected while the noise row misses, and what an exit with any other
+       missed row means.
+     - ``make tt`` on the working tree.
+   * - M5
+     - The README's target table is split by a blank line, and the datasheet calls figures from the
+       extracted OTA "met on the schematic".
+     - low
+     - One table. The datasheet's status names the netlists behind each figure.
+     - The rendered README and datasheet; the datasheet's own tests.
+   * - N1
+     - A bias set by the gate current itself charges its node with that current and needs
+       milliseconds, and starts from zero at every wake.
+     - high
+     - The stack's gates are still set at wake by nA paths (11 to 150 nA over the corners).
+       ``pgate`` is within 1 mV of its level 63 us after enable at ss_1v08_m20.
+     - ``make rewake``, a wake after 500 us and after 200 ms of power-down against a cold start,
+       at every corner.
+   * - N2
+     - At ff_1v32_85 ``in`` carries 15 pA on 5.15 pF, so a corner of 45 Hz needs a 10 mV drop and a
+       gate below ``vss``, and ``in`` would climb about 30 mV after each wake.
+     - high
+     - The corner at ``in`` was not lowered at ff_1v32_85. It is 104 Hz at 5.0 mV of drop with the
+       narrower elements of U1, and the datasheet states it with its bound.
+     - Bench ``band`` (``in_hp_hz`` and the split of the low edge at 20 Hz).
+
+Review of the stack bias
+------------------------
+
+The change that sets the stack's gates from one 0.75u/4u sink on ``nbias`` was reviewed once
+built, from the feedback and bias blocks and the benches. ``thd``, ``wake`` and ``drift`` were run
+at the worst of the three corners and at crossings of process, supply and temperature, ``psr`` and
+``loop`` at the three corners, ``idle`` at ss_1v08_m20 and ff_1v32_85, ``function`` at ss_1v08_m20
+and ``noise`` at ff_1v32_85, together with scratch operating points of the stack's bias at twelve
+crossings and in 30 mismatch samples at each of the three corners, and a scratch probe of
+``pgate`` after enable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - T1
+     - THD for a 20 mV peak input at the ff process and 1.32 V is 2.17% at -20 C, 1.58% at 0 C and
+       1.02% at 27 C, and 1.68% at 1.08 V and -20 C, against 0.59% at ff_1v32_85. Before the change
+       it was 0.40% at 1.32 V and -20 C. The sink carries 19.0 nA there (5.9 nA in the old replica
+       sink), so the stack falls to 2.0e9 ohm (6.5e9 before) and drops only 4.3 mV. At the ff process
+       the sink's current grows 1.65 times from -20 C to 85 C while the input pair's gate current
+       grows 2.2 times (2.1 to 4.7 pA), so the drop of 12 to 15 mV holds at the three corners only.
+     - high
+     - The sink now mixes a 1.2u/4u core copy on ``nbias`` with a 7u/1u device on ``rbias``, and
+       the replica and hold diode are drawn in 0.15u fingers, because the wide replica also strayed
+       from the elements over temperature. The stack is 6.2e9 ohm at the ff process, 1.32 V and
+       -20 C, and THD there is 0.44%. The fast and cold corner is a listed crossing
+       (``crossings/fast_cold.toml``).
+     - Bench ``thd`` at the ff process, 1.32 V and -20 C, and at ff_1v32_85; ``drift`` at tt_1v20_27.
+   * - T2
+     - At ss_1v08_m20 ``pgate`` rises to 0.448 V 13 us after enable, 100 mV above its final 0.345 V.
+       In fast settle ``out`` climbs about 0.6 V in that time, and the bootstrap capacitors carry the
+       rise onto the gates, which are tied to ``pgate``. Only the sink's 7.9 nA discharges them, at
+       about 1.6 mV/us, so with the shortest count (64 cycles) the gates are loaded 22.1 mV high
+       (30.7 mV before the change) and are still 23 to 25 mV above their rest 2 ms after enable. With
+       100 cycles the error is 1.4 mV. The design notes give 1 mV 40 us after enable at every corner,
+       which holds at tt_1v20_27 and ff_1v32_85 (0.15 and 0.08 mV 45 us after enable). The rows
+       hold: ``wake`` with 64 cycles at ss_1v08_m20 settles within 2.1 mV (tone 0.09%), and
+       ``drift`` with 64 us of fast settle reads 6.7 mV there.
+     - low
+     - The design notes are corrected. The replica, hold diode and sink were made twice the size of
+       the first scratch version of the mixed bias at the same current density. ``pgate`` now comes
+       within 1 mV of its level 63 us after enable at ss_1v08_m20 and is 0.6 mV high when the
+       shortest count ends (scratch ``drift`` probe with 64 us of fast settle).
+     - Scratch probe of ``pgate`` at ss_1v08_m20 with 64 cycles; ``make wake-counts
+       CORNER=ss_1v08_m20``.
+
+Review of the revised stack bias
+--------------------------------
+
+The stack bias with a 1.2u/4u sink on ``nbias`` and a 7u/1u sink on ``rbias`` under a replica and a
+hold diode in 0.15u fingers was read against the feedback, bias and buffer blocks, the benches and
+the design notes. ``thd`` was run at the ff process with 1.32 V at -20, 0 and 27 C, with 1.08 V at
+-20 C, and at ff_1v32_85 at 1.32 and 1.08 V. ``wake`` was run with 64 settle cycles at
+ss_1v08_m20, and ``noise`` and ``psr`` at the three corners. ``idle`` was run at the three corners
+and at the ff process with 1.32 V and -20 C. ``drift`` was run at the three corners, at the ff
+process with 1.32 V at -20, 0 and 27 C and with 1.08 V at -20 C, at ff_1v32_85 with 1.08 V, and at
+tt_1v20_27 with -20 C, 85 C and 1.32 V. It was also run in 30 mismatch samples at tt_1v20_27 and at
+ff_1v32_85 with 1.08 V, and once on the feedback network from before the change at the ff process
+with 1.32 V at -20 and 0 C. Scratch benches on a copy gave the bias's operating point at seven
+corners and crossings and in 30 mismatch samples at ss_1v08_m20 and ff_1v32_85, the last once
+more with the 7u/1u sink's mismatch switched off. They also gave the power-down operating point at
+the three corners, and the stack's gates and ``in`` through a wake with 64 us of fast settle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - U1
+     - ``drift`` on the ff process reads 32.4 mV at 1.32 V and -20 C, 35.8 mV at 0 C, 27.3 mV at
+       27 C and 27.0 mV at 1.08 V and -20 C, against the 20 mV row. It reads 14.8 mV at ff_1v32_85
+       and 16.5 mV at ff_1v32_85 with 1.08 V. At 1.32 V and -20 C ``in`` ends the run 19.0 mV above
+       ``vss`` (20.5 mV at 0 C), against 5.7 mV at ff_1v32_85. In the scratch wake there ``in``
+       climbs from 3.0 mV at 200 us to 4.3 mV at 1 ms and 7.0 mV at 3 ms, ``bufout`` follows, and
+       ``out`` falls from 0.7905 V at 200 us to 0.7813 V at 1 ms and 0.7629 V at 3 ms. The lowest
+       point in ``drift`` is 32.4 mV under the 1 ms level. Because ``out`` moves only 9.2 mV
+       between 200 us and 1 ms, the miss lies after the wake row's window. The change does not
+       cause it. The feedback network from before the change gives 33.7 mV at -20 C and 38.0 mV
+       at 0 C.
+     - high
+     - The gate elements at ``in`` are now 0.15u/110u, whose conductance follows the follower's
+       gate current over process below 85 C, and a 6u square cap_cmim from ``bufout`` lifts ``in``
+       near its rest at wake. ``drift`` on the ff process then reads 11.3 mV at 1.32 V and -20 C,
+       14.2 mV at 0 C, 14.3 mV at 27 C and 15.4 mV at 1.08 V and -20 C, and 5.6 mV at ff_1v32_85.
+       The lift was reviewed on its own (Review of the gate node's lift).
+     - ``signoff sim crossings/fast_cold.toml drift --corner ff_1v32_m20``, alone, with
+       ``--at temp=0,27`` and with ``--at vdd=1.08``.
+
+The other cases held. THD at the ff process with 1.32 V is 0.44% at -20 C, 0.32% at 0 C, 0.24% at
+27 C and 0.57% at ff_1v32_85. It is 0.22% with 1.08 V at -20 C and 0.53% at ff_1v32_85 with 1.08 V.
+With 64 settle cycles at ss_1v08_m20, ``pgate`` peaks at 0.423 V 13 us after enable and is 0.98 mV
+above its rest at the end of fast settle, with both gates 0.4 mV above theirs. ``wake`` settles
+there within 3.16 mV with a tone error of 0.11%. Every powered-down bench run here (``idle``,
+``drift`` and ``wake``) solved its operating point by gmin stepping, without the transient
+fallback. In power-down ``pgate``, ``holdbias`` and both gates rest within 1 uV of ``vss``, and the
+power-down current is 0.55 uA at ff_1v32_85.
+
+Drift reads 15.0, 3.1 and 14.8 mV at the three corners, 13.1, 6.1 and 16.5 mV at tt_1v20_27 with
+-20 C, 85 C and 1.32 V, and 16.5 mV at ff_1v32_85 with 1.08 V. In 30 mismatch samples it spans 12.6
+to 18.1 mV (sigma 1.39 mV) at tt_1v20_27 and 15.4 to 17.7 mV (sigma 0.54 mV) at ff_1v32_85 with
+1.08 V. At ff_1v32_85 the 7u/1u sink carries 102 of the 149 nA, and its current spreads by 3.0 nA
+(sigma) in 30 samples. The stack's drop there spans 11.9 to 18.0 mV (sigma 1.49 mV), and 12.1 to
+17.1 mV (sigma 1.38 mV) with that sink's mismatch switched off, so the sink adds little to the
+spread.
+
+Noise is 33.6, 30.1 and 84.8 uVrms and supply rejection 56.3, 55.0 and 52.7 dB at tt, ss and ff,
+against 33.2, 30.0 and 86.6 uVrms and 56.2, 54.9 and 52.6 dB before the change. The new bias
+devices give at most 0.8 uVrms each (the 7u/1u sink at ff_1v32_85). With the sink current
+``divref`` sits 4.2 mV below 0.6 of the supply at ff_1v32_85. In audio the gates sit 0.5 to 0.8 mV
+above ``pgate`` at the three corners, 1.1 mV at ff_1v32_85 with 1.08 V and 2.5 mV on the ss process
+at 1.08 V and 85 C. At ss_1v08_m20 the two diodes leave the sinks 19.7 mV of drain voltage, less
+than kT/q there, so the sinks work below saturation. No row was found to miss because of it.
+
+Review of the gate node's lift
+------------------------------
+
+The gate elements at ``in`` in two 0.15u/110u devices and the 6u square cap_cmim from ``bufout`` to
+``in`` were read against the buffer, the channel, the wake, drift and rewake decks and the design
+notes. ``wake`` was run at ff_rwcs_1v32_85 and at ff_1v32_85 with 64 and 176 settle cycles,
+``rewake`` at ss_1v08_m20 and ff_1v32_85, ``model`` at tt_1v20_27 and ss_1v08_m20, ``gain``,
+``idle`` and ``psr`` at the three corners, ``thd`` at ff_1v32_85, the hand-over case at ss_1v08_m20,
+and ``drift`` at ss_1v08_m20 with 85 C and at tt_1v20_27 with -20 and 85 C. A scratch copy of the
+drift deck that also prints ``in`` was run at ten corners and crossings, in 11 mismatch samples on
+the ff process at 1.08 V and 27 C, and there once without the lift capacitor and once with the
+buffer from before the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - V1
+     - Drift on the ff process at 1.08 V and 27 C reads 19.4 mV, and 17.5 to 20.5 mV in 11
+       mismatch samples (two seeded draws of 5 and 6), one of which gives 20.55 mV against the
+       20 mV row. In that sample ``out`` rises from 0.6444 V at 1 ms to 0.6649 V at 0.5 s, where it
+       rests 24.4 mV above ``ref`` (23.5 mV without mismatch), so the miss is the feedback stack's
+       drop building up after wake. ``in`` is lifted to 6.1 mV and climbs to 9.3 mV, and the lift
+       reduces the drift here rather than adding to it. Without the lift capacitor the same
+       crossing reads 26.6 mV, and with the buffer from before the change 28.2 mV. The drift
+       reads 18.9 mV at 0 C and 15.1 mV at 50 C with 1.08 V, 14.3 mV at 1.32 V and 27 C, and
+       7.6 mV at ff_1v32_85 with 1.08 V.
+     - medium
+     - Listed, in the pending list and the crossings record. The stack drops 24 mV there because
+       the input pair's gate current at 1.08 V is about 1.4 times that at 1.32 V, while the sink's
+       leakage share is still small at 27 C. A larger share on ``nbias`` would take about 2 mV off,
+       at the cost of the stack's resistance at ff and -20 C (THD) and of the high-pass at
+       tt_1v20_27. The wake_drift row has no mismatch samples, so this crossing is not seen in
+       CI.
+     - A scratch copy of the drift deck with a mismatch row, run by ``signoff sim`` at
+       ff_1v32_85 with ``--at vdd=1.08 --at temp=27``, with the default seed and with
+       ``--seed 2``.
+
+The other cases held. ``in`` is lifted at wake to 8.1, 7.4 and 7.5 mV at ss_1v08_m20, ff_1v32_85
+and ff_rwcs_1v32_85, against rests of 7.0, 5.0 and 4.6 mV, and ``in`` rests at 11.3 mV at
+tt_1v20_27. The largest overshoot found is at ff_rwcs_1v32_85, where ``wake`` settles within
+7.16 mV with a tone error of 0.18%. At ff_1v32_85 with 64 and 176 settle cycles ``wake`` settles
+within 5.50 and 6.08 mV, with tone errors of 0.23 and 0.44%. Drift reads 5.7 mV at ss_1v08_m20 with
+85 C, 4.2 mV with 1.32 V, 3.6 and 6.5 mV at tt_1v20_27 with -20 and 85 C, 5.6 mV at ff_1v32_85,
+7.1 mV at ff_rwcs_1v32_85 and 18.0 mV there with 1.08 V and 27 C. At power-down ``bufout`` falls and
+takes ``in`` below ``vss``, and 500 us later ``in`` still sits 0.60 mV below ``vss`` at
+ss_1v08_m20 and 0.53 mV below at ff_1v32_85. The re-wake after 500 us then settles within 0.43 and
+4.03 mV and drifts 5.6 and 5.1 mV, against 3.59 and 5.56 mV of settle from the cold start. After
+200 ms off it settles within 2.89 and 5.56 mV. The power-down current is 0.003, 0.10 and 0.55 uA at
+ss, tt and ff. The gain reads 20.19, 20.18 and 20.05 dB at tt, ss and ff, THD 0.56% at ff_1v32_85,
+and supply rejection 56.1, 55.1 and 52.5 dB. The model's gain is within 0.007 and 0.013 dB of the
+transistors at tt_1v20_27 and ss_1v08_m20. The hand-over case at ss_1v08_m20 leaves a 195 mV step
+at ``out`` and 1.69% THD after release, the listed case of R5.

@@ -263,8 +263,9 @@ def small_signal_decks(header_text, netlist_path, channel, probes):
                              {"vdd": "b_vdd", "vss": "0", "in": "0", summing: "b_sum", bufout: "b_bufout"}),
               f"xb_load b_out 0 {LOAD}",
               "ib_ref 0 b_ref dc 0 ac 0", "ib_sum 0 b_sum dc 0 ac 0",
-              # No hint on ref: 5 mV off its rest it sent the op at ss_1v08_m20 to a false state.
-              ".nodeset v(b_out)={0.6*vdd} v(b_sum)={0.6*vdd}"]
+              # Without a hint on ref the op at ss_1v08_m20 fell back to a transient solution with ref
+              # at 14 mV, once the stack's bias drew its current from divref.
+              ".nodeset v(b_out)={0.6*vdd} v(b_sum)={0.6*vdd} v(b_ref)={0.6*vdd}"]
     nodes = "v(b_bufout) v(b_sum) v(b_out) v(b_ref)"
     lines += [".control", "set filetype=ascii", "op", f"write op_ota.raw {' '.join(probes.of('ota'))}",
               "ac dec 10 1 1meg", f"write ac_ota.raw {nodes}",
@@ -458,7 +459,7 @@ def offset_deck(header_text, netlist_path, channel, seed):
                                  {"vdd": f"{prefix}_vdd", "vss": "0", "in": "0", summing: f"{prefix}_sum",
                                   bufout: f"{prefix}_bufout"}),
                   f"x{prefix}_load {prefix}_out 0 {LOAD}",
-                  f".nodeset v({prefix}_out)={{0.6*vdd}} v({prefix}_sum)={{0.6*vdd}}"]
+                  f".nodeset v({prefix}_out)={{0.6*vdd}} v({prefix}_sum)={{0.6*vdd}} v({prefix}_ref)={{0.6*vdd}}"]
         probes += [f"v({prefix}_out)", f"v({prefix}_ref)"]
     lines += [".control", "set filetype=ascii", "op", f"write offset.raw {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -8,15 +8,19 @@ xcin1 sum bufout cap_cmim w={cin_side} l={cin_side}
 xcin2 sum bufout cap_cmim w={cin_side} l={cin_side}
 xcf sum out cap_cmim w=25.8u l=25.8u
 
-* refresh level for the stack gates
-* Long sinks track rbias far more flatly across corners than short ones (1.9, 2.1 and 12 nA
-* for 4u/10u at ss, tt and ff). Four of them put pgate within 1 mV of final 40 us after enable.
-xreplica pgate pgate divref divref sg13_lv_pmos w=11.5u l=1u
-xsink pgate rbias vss vss sg13_lv_nmos w=16u l=10u ng=4
-
-* hold bias, one drop below pgate
-xhold_diode holdbias holdbias pgate pgate sg13_lv_pmos w=1.8u l=1u
-xhold_sink holdbias rbias vss vss sg13_lv_nmos w=4u l=10u
+* refresh level for the stack gates, and the hold bias one drop below it
+* The stack's drop is its gate current times its resistance, and the gate current grows with a
+* fast process and with heat. The sink mixes a core copy on nbias, which follows the process,
+* with a device on rbias, which follows the leakage of the hot corners. Together they hold the
+* drop at 9 to 14 mV at the three corners and keep the stack above 6e9 ohm at ff and -20 C for
+* THD. Both diodes carry the one sink current, so the hold level matches pgate at every corner.
+* Their 0.15u fingers match the stack elements' width, because a wide replica strayed from them
+* by up to 13 times over process, supply and temperature. At ss_1v08_m20 the two drops leave the
+* sinks about 20 mV, below saturation, and the stack's drop there was sized with that.
+xreplica pgate pgate divref divref sg13_lv_pmos w=14.4u l=1u ng=96
+xhold_diode holdbias holdbias pgate pgate sg13_lv_pmos w=14.4u l=1u ng=96
+xsink_core holdbias nbias vss vss sg13_lv_nmos w=1.2u l=4u
+xsink_leak holdbias rbias vss vss sg13_lv_nmos w=7u l=1u
 
 * pseudo-resistor stack, sum to out
 * Each element sits in its own well with bulk on its out side. The two sum-side elements

@@ -139,6 +139,78 @@ class Folders(unittest.TestCase):
             datasheet.pending_rows(CASES / "absent")
 
 
+class Status(unittest.TestCase):
+    def test_verdict_and_stretch(self):
+        self.assertEqual(datasheet.parse_status("missed on the schematic (stretch)"), ("missed", True))
+        self.assertEqual(datasheet.parse_status("met"), ("met", False))
+        self.assertEqual(datasheet.status_text("met on the schematic", "on the model"), "met on the model")
+        self.assertEqual(datasheet.status_text("missed (stretch)", "in the sequencer's OpenROAD flow"),
+                         "missed in the sequencer's OpenROAD flow (stretch)")
+        self.assertEqual(datasheet.status_text("not measured", "on the model"), "not measured")
+
+    def test_garbled_status_fails(self):
+        for text in ("", "passed", "met on the layout", "met (stretch) on the schematic"):
+            with self.subTest(text=text), self.assertRaises(ValueError):
+                datasheet.parse_status(text)
+
+    def test_netlists_of_the_channel(self):
+        cells = [{"name": "piewake_ota", "parasitics": "c"}]
+        self.assertEqual(datasheet.transistor_netlists(["piewake_ota"], cells),
+                         "the transistors with piewake_ota extracted (C only) and the other blocks as schematics")
+        self.assertEqual(datasheet.transistor_netlists([], cells), "the transistors with every block as a schematic")
+        for wrong in ([], [{"name": "piewake_ota", "parasitics": "lumped"}]):
+            with self.subTest(cells=wrong), self.assertRaises(ValueError):
+                datasheet.transistor_netlists(["piewake_ota"], wrong)
+
+    def test_source_of_each_kind_of_row(self):
+        config = datasheet.read_config(ROOT / "signoff" / "piewake.toml")
+        rows = {spec["name"]: spec for spec in config["spec"]}
+        source = lambda name: datasheet.row_source(rows[name], config["bench"], "the transistors")
+        self.assertEqual(source("gain"), ("transistors", "on the transistors"))
+        self.assertEqual(source("model_gain"), ("model", "on the model"))
+        self.assertEqual(source("logic_route")[0], "flow")
+        self.assertEqual(source("logic_bench")[0], "RTL")
+        with self.assertRaises(ValueError):
+            datasheet.row_source({"name": "lost", "figure": "absent.gain_db"}, config["bench"], "the transistors")
+
+    def test_table_names_the_netlists(self):
+        specs, _ = datasheet.read_specs(ROOT / "signoff" / "piewake.toml")
+        specs = [spec for spec in specs if spec["name"] in ("gain", "noise")]
+        lines = datasheet.results_table(specs, datasheet.read_values(CASES / "values.csv"),
+                                        datasheet.read_status(CASES / "table.md"), {}, "tt_1v20_27",
+                                        lambda spec: ("transistors", "on the channel's netlists"))
+        self.assertEqual([line.split("|")[-2].strip() for line in lines[2:]],
+                         ["met on the channel's netlists", "missed on the channel's netlists"])
+
+
+class Band(unittest.TestCase):
+    def test_edges_at_every_corner(self):
+        edges = datasheet.band_edges(CASES / "band", ["tt_1v20_27", "ss_1v08_m20"])
+        self.assertEqual({corner: (band["hp_hz"], band["lp_hz"]) for corner, band in edges.items()},
+                         {"tt_1v20_27": (22.54823, 194561.4), "ss_1v08_m20": (16.85735, 130659.6)})
+        self.assertEqual(edges["ss_1v08_m20"]["stack_hp_hz"], 4.221203)
+        lines = datasheet.band_lines(edges, "run")
+        self.assertIn("| tt_1v20_27 | 22.5 | 14.3 | 15.7 | 195 |", lines)
+        self.assertIn("| ss_1v08_m20 | 16.9 | 16.2 | 4.22 | 131 |", lines)
+
+    def test_bound_at_the_gate_node(self):
+        lines = datasheet.band_lines(datasheet.band_edges(CASES / "band", ["tt_1v20_27", "ss_1v08_m20"]), "run")
+        # 14.34 Hz times 9.094 mV, and 16.21 Hz times 2.792 mV
+        self.assertIn("| tt_1v20_27 | 4.75 | 9.09 | 14.3 | 0.13 |", lines)
+        self.assertIn("| ss_1v08_m20 | 1.49 | 2.79 | 16.2 | 0.045 |", lines)
+
+    def test_run_without_band_bench(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertIsNone(datasheet.band_edges(folder, ["tt_1v20_27"]))
+        self.assertIn("no band bench", datasheet.band_lines(None, "run")[0])
+
+    def test_missing_corner_void_run_inverted_edges_and_missing_split_fail(self):
+        for name, corners in (("band", ["tt_1v20_27", "ff_1v32_85"]), ("band_void", ["tt_1v20_27"]),
+                              ("band_inverted", ["tt_1v20_27"]), ("band_split_missing", ["tt_1v20_27"])):
+            with self.subTest(name=name), self.assertRaises(ValueError):
+                datasheet.band_edges(CASES / name, corners)
+
+
 class Sources(unittest.TestCase):
     def test_limits(self):
         self.assertEqual(datasheet.limit_text({"min": 19.5, "max": 20.5}), "19.5 to 20.5")

@@ -22,9 +22,9 @@ to the tail while a differential input is present.
 | block | file | what it is |
 |---|---|---|
 | piewake_bias | spice/piewake_bias.spice | beta multiplier with start-up, power-down, the pseudo-resistor replica and the buffer's filtered `pbias` |
-| piewake_buffer | spice/piewake_buffer.spice | PMOS source follower, bulk on source, gate held by a pseudo-resistor |
+| piewake_buffer | spice/piewake_buffer.spice | PMOS source follower, bulk on source, gate held by a pseudo-resistor and lifted to its rest at wake |
 | piewake_ota | spice/piewake_ota.spice, layout/piewake_ota.py | symmetrical OTA with an NMOS pair and the adaptive-bias subtractor, drawn |
-| piewake_feedback | spice/piewake_feedback.spice | Cin, Cf, pseudo-resistor stack, fast-settle switch, rppd divider and the filter that holds `ref` below the audio band |
+| piewake_feedback | spice/piewake_feedback.spice | Cin, Cf, pseudo-resistor stack with its gate bias, fast-settle switch, rppd divider and the filter that holds `ref` below the audio band |
 | piewake_channel | spice/piewake_channel.spice | the four blocks joined, the top that benches include |
 | wake_sequencer | rtl/wake_sequencer.sv | synchroniser and settle counter on the 1 MHz hub clock |
 
@@ -58,6 +58,8 @@ plots. Every open item, with its reason, is in `signoff/pending`.
 | supply rejection at 1 kHz, referred to the open-circuit voltage (own row) | 56.2 | 54.9 | 52.6 | dB | at least 40 | met |
 | output drift to 0.5 s (own row) | 23.6 | 9.7 | 12.9 | mV | at most 20 | unmet at tt |
 | output offset from the divider's tap, 3 sigma of 30 samples (stretch) | 16.8 to 25.6 | | | mV | within 30 | met |
+| gain at 20 Hz relative to 1 kHz, from the open-circuit voltage (stretch) | -3.73 | -2.30 | -23.98 | dB | at least -3 | unmet at tt and ff |
+| low-pass corner, 3 dB below the gain at 1 kHz (stretch) | 195 | 131 | 353 | kHz | at most 60 | unmet |
 | model's gain at 1 kHz (model, own row) | 20.19 | 20.18 | 20.07 | dB | 19.5 to 20.5 | met |
 | model against transistors, gain at 1 kHz | 0.007 | 0.013 | 0.003 | dB | at most 0.3 | met |
 | THD, 20 mV peak, model (stretch) | 0.162 | 0.273 | 0.713 | % | at most 0.1 | unmet |
@@ -72,6 +74,9 @@ rows marked model, which come from `model/piewake_model.py` fitted to block simu
 corner. A blank cell is a row stated at typical alone, or a flow figure that covers its own slow
 and fast corners. The model's THD follows the settled channel within 7%, and its supply rejection (56.1, 54.9 and
 52.6 dB, `make model`) the transistors' within 0.1 dB.
+The two band rows come from `signoff sim signoff/piewake.toml band` at each corner on the uncommitted
+working tree after bb77c80, not from CI. The same runs put the high-pass corner, where the gain falls
+3 dB below its value at 1 kHz, at 22.5, 16.9 and 111 Hz.
 The 20 mV tone at its peak when `settle` falls (`make handover CORNER=...`) leaves a step at `out`
 after release, because Cin stores the signal at hand-over. That limit is listed in the design
 review.
@@ -85,9 +90,17 @@ listed in `signoff/pending`, with its reason. It also needs ngspice with the IHP
 `$FLOW_HOME`, and Python 3 with NumPy, SciPy, matplotlib and the klayout module.
 
 ```
-make tt      # build, then every channel bench at tt_1v20_27
+make tt      # build, then every channel bench and the model at tt_1v20_27
 make test    # build, the project's own tests and rule measurements, then signoff run on both configurations
 ```
+
+`signoff sim`, and with it `make tt`, exits non-zero when any row other than a stretch row misses its
+limit, even a row that `signoff/pending` lists. Run alone at tt_1v20_27, the noise bench exited with 1
+on its missed noise row, and the band bench exited with 0 with both of its stretch rows missed. `make tt`
+on the uncommitted working tree after bb77c80 ran every bench, printed every row and then stopped with
+make's error (exit status 2), because the noise row missed. That row is out of reach and listed in
+`signoff/pending`, so a non-zero exit of `make tt` is expected while it misses. One that comes with a
+missed row not on that list points to a fault.
 
 | target | what it runs |
 |---|---|
@@ -98,9 +111,9 @@ make test    # build, the project's own tests and rule measurements, then signof
 | `make wake-counts` | the wake at both ends of the settle count's range (64 and 176 cycles) |
 | `make handover CORNER=ss_1v08_m20` | a 20 mV tone at its peak when `settle` falls, a listed case |
 | `make overload CORNER=ss_1v08_m20` | a 100 mV tone for 5 ms, then silence: how far `ref` moves and how long `out` takes to return, a listed case |
-| `make crossings` | the short benches at fast and hot with a 1.08 V supply (results in `doc/crossings.rst`) |
+| `make rewake CORNER=ss_1v08_m20` | a silent wake after 500 us and after 200 ms of power-down, against a cold start, a listed case |
+| `make crossings` | the short benches and the wake at fast and hot with a 1.08 V supply, and at fast and cold (`crossings/fast_cold.toml`), with results in `doc/crossings.rst` |
 | `make characterise` | the table of lone-device gate current and noise |
-
 | `make model` | the model at the three corners, with its records (THD against level, noise contributors, wake time against the settle count, offset samples) in `build/model/` and `doc/model_records.md` |
 | `make flow` | the sequencer through the stock OpenROAD flow (`flow/`), with its cell count and run time |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` and the model |
