@@ -759,7 +759,7 @@ def document(context, table):
         "```",
         "",
         "The gain is -Cin/Cf from the microphone's open-circuit voltage, with the capacitor ratio set so that it "
-        "absorbs the buffer's attenuation. A stack of biased pseudo-resistors across Cf sets the high-pass "
+        "absorbs the buffer's attenuation. The biased pseudo-resistors at `in` and across Cf set the high-pass "
         "corner, and the OTA's closed-loop pole with its load is the low-pass. The OTA's current subtractor adds "
         "A times the difference of its branch currents to the tail while a differential input is present, so "
         "the idle current stays low and the slew rate is there when it is needed.",
@@ -921,8 +921,9 @@ def band_lines(edges, run):
           f"{band['in_hp_hz'] * band['in_rest_mv'] / 1e3:.2g}"] for corner, band in edges.items()])
     lines += [
         "",
-        "A lower corner at `in` at the fast corner needs a larger drop there, which `in` must climb after each "
-        "wake from its rest at `vss` in power-down, and that climb breaks the wake rows.",
+        "A lower corner at `in` at the fast corner needs a larger drop there. `in` rests at `vss` in power-down, "
+        "and a 6u square capacitor from `bufout` lifts it by 6 to 8 mV at wake, so a larger drop would leave the "
+        "rest of its climb to the gate current, and that climb after the wake becomes output drift.",
     ]
     return lines
 
@@ -957,8 +958,9 @@ CHANGES = [
     "rest (`make overload`, Design notes, Supply rejection).",
     "",
     "The model predicts the gain within a hundredth of a dB and the supply rejection within a tenth of one. "
-    "Its distortion follows the settled channel within 7%, and its curves for the feedback stack and the "
-    "gate node hold at the 20 mV swing that they were taken at (Design notes, Model).",
+    "Its distortion stands beside the transistors' in the results table. Its curves for the feedback stack and "
+    "the gate node hold at the 20 mV swing that they were taken at, so it is closest where the stack's "
+    "distortion dominates, at the slow and fast corners (Design notes, Model).",
 ]
 
 

@@ -503,8 +503,11 @@ THD at fast and cold
    ss, 1.08 V, 85  0.22    1.4e10    3.1
    =============== ======= ========= ======== ======= =========
 
-   The fast corner at 1.08 V and 85 C keeps the largest drop, because its gate current is 1.4 times
-   that at 1.32 V.
+   The drift column is with the 0.3u gate elements at ``in``, before the lift below. The fast corner
+   at 1.08 V keeps the largest drop, 22.9 mV at 85 C and 24 mV at 27 C, because its gate current is
+   1.4 times that at 1.32 V. At 27 C that drop is the thinnest margin found inside the ranges (19.4 mV
+   of drift, Runs at the crossings). At ss_1v08_m20 the two diode drops leave the sinks about 20 mV
+   of drain voltage, below saturation, and the drop there was taken with them so.
 
 Larger Cf with Cin
    Cf and both Cin plates 1.4 times larger in area, on the first version of the new bias, lowered

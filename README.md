@@ -34,35 +34,35 @@ estimated wire loads.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit bb77c80, which runs `signoff run`
+The figures below come from `.ci/run` on a fresh clone of commit 1fcbb12, which runs `signoff run`
 on `signoff/piewake.toml`, whole, at the three corners, with the OTA extracted. Later commits changed
-only documents and generated files. The OTA's own
-configuration, `signoff/piewake_ota.toml`, judges its DRC, LVS and slew on the extraction alone. The
-datasheet (`doc/datasheet.md`, written by `make datasheet`) gives the same rows with their spread and
-plots. Every open item, with its reason, is in `signoff/pending`.
+only documents and generated files. The OTA's own configuration, `signoff/piewake_ota.toml`, judges
+its DRC, LVS and slew on the extraction alone. The datasheet (`doc/datasheet.md`, written by
+`make datasheet` from that run) gives the same rows with their spread and plots. Every open item,
+with its reason, is in `signoff/pending`.
 
 | row | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | unit | limit | status |
 |---|---|---|---|---|---|---|
 | quiescent supply current | 42.8 | | | uA | at most 120 (typical) | met |
 | power-down current | 0.103 | 0.0033 | 0.548 | uA | at most 2 | met |
-| output settling, 200 us to 1 ms after enable | 1.35 | 2.42 | 4.85 | mV | at most 20 | met |
-| 10 kHz tone error from 200 us | 0.065 | 0.099 | 0.103 | % | at most 1 | met |
-| gain at 1 kHz | 20.18 | 20.16 | 20.07 | dB | 19.5 to 20.5 | met |
-| THD, 20 mV peak at 1 kHz | 0.174 | 0.291 | 0.697 | % | at most 1 | met |
-| input-referred noise, 20 Hz to 20 kHz (extracted OTA, an estimate) | 33.2 | 30.0 | 86.6 | uVrms | at most 15 | unmet |
-| OTA slew into 10 pF, slower edge | 2.95 | 1.69 | 4.27 | V/us | at least 1.5 | met |
-| gain after a wake through the sequencer | 20.14 | 20.16 | 20.05 | dB | 19.5 to 20.5 | met |
-| phase margin, worse of audio and fast settle | 68.7 | 63.3 | 55.0 | deg | at least 45 | met |
+| output settling, 200 us to 1 ms after enable | 0.83 | 3.72 | 5.77 | mV | at most 20 | met |
+| 10 kHz tone error from 200 us | 0.137 | 0.114 | 0.162 | % | at most 1 | met |
+| gain at 1 kHz | 20.19 | 20.18 | 20.05 | dB | 19.5 to 20.5 | met |
+| THD, 20 mV peak at 1 kHz | 0.029 | 0.166 | 0.562 | % | at most 1 | met |
+| input-referred noise, 20 Hz to 20 kHz (extracted OTA, an estimate) | 32.4 | 25.9 | 94.0 | uVrms | at most 15 | unmet, out of reach |
+| OTA slew into 10 pF, slower edge | 2.94 | 1.70 | 4.27 | V/us | at least 1.5 | met |
+| gain after a wake through the sequencer | 20.20 | 20.16 | 20.04 | dB | 19.5 to 20.5 | met |
+| phase margin, worse of audio and fast settle | 68.8 | 63.7 | 54.8 | deg | at least 45 | met |
 | subtractor gain A | 0.852 | 0.820 | 0.813 | | at most 0.9 | met |
 | bias start-up, worst of four cases | 0.201 | 0.288 | 0.145 | us | at most 50 | met |
-| supply rejection at 1 kHz, referred to the open-circuit voltage (own row) | 56.2 | 54.9 | 52.6 | dB | at least 40 | met |
-| output drift to 0.5 s (own row) | 23.6 | 9.7 | 12.9 | mV | at most 20 | unmet at tt |
-| output offset from the divider's tap, 3 sigma of 30 samples (stretch) | 16.8 to 25.6 | | | mV | within 30 | met |
-| gain at 20 Hz relative to 1 kHz, from the open-circuit voltage (stretch) | -3.73 | -2.30 | -23.98 | dB | at least -3 | unmet at tt and ff |
-| low-pass corner, 3 dB below the gain at 1 kHz (stretch) | 195 | 131 | 353 | kHz | at most 60 | unmet |
-| model's gain at 1 kHz (model, own row) | 20.19 | 20.18 | 20.07 | dB | 19.5 to 20.5 | met |
-| model against transistors, gain at 1 kHz | 0.007 | 0.013 | 0.003 | dB | at most 0.3 | met |
-| THD, 20 mV peak, model (stretch) | 0.162 | 0.273 | 0.713 | % | at most 0.1 | unmet |
+| supply rejection at 1 kHz, referred to the open-circuit voltage (own row) | 56.1 | 55.1 | 52.5 | dB | at least 40 | met |
+| output drift to 0.5 s (own row) | 7.3 | 5.5 | 5.6 | mV | at most 20 | met |
+| output offset from the divider's tap, 3 sigma of 30 samples (stretch) | 4.7 to 9.2 | | | mV | within 30 | met |
+| gain at 20 Hz relative to 1 kHz, from the open-circuit voltage (stretch) | -3.31 | -0.68 | -24.98 | dB | at least -3 | unmet at tt and ff |
+| low-pass corner, 3 dB below the gain at 1 kHz (stretch) | 194 | 130 | 353 | kHz | at most 60 | unmet |
+| model's gain at 1 kHz (model, own row) | 20.19 | 20.19 | 20.04 | dB | 19.5 to 20.5 | met |
+| model against transistors, gain at 1 kHz | 0.007 | 0.013 | 0.002 | dB | at most 0.3 | met |
+| THD, 20 mV peak, model (stretch) | 0.037 | 0.171 | 0.571 | % | at most 0.1 | met at tt only |
 | sequencer bench mismatches | 0 | | | | at most 0 | met |
 | unknown outputs after reset | 0 | | | | at most 0 | met |
 | sequencer routing violations (stock OpenROAD flow) | 0 | | | | at most 0 | met |
@@ -72,11 +72,22 @@ plots. Every open item, with its reason, is in `signoff/pending`.
 Figures come from the transistors (the OTA extracted, the other blocks as schematics) except the
 rows marked model, which come from `model/piewake_model.py` fitted to block simulations at the same
 corner. A blank cell is a row stated at typical alone, or a flow figure that covers its own slow
-and fast corners. The model's THD follows the settled channel within 7%, and its supply rejection (56.1, 54.9 and
-52.6 dB, `make model`) the transistors' within 0.1 dB.
-The two band rows come from `signoff sim signoff/piewake.toml band` at each corner on the uncommitted
-working tree after bb77c80, not from CI. The same runs put the high-pass corner, where the gain falls
-3 dB below its value at 1 kHz, at 22.5, 16.9 and 111 Hz.
+and fast corners. The model's supply rejection (56.0, 55.1 and 52.4 dB, model bench in the same
+run) follows the transistors' within 0.1 dB.
+
+The band bench of the same run puts the band edges, where the gain from the open-circuit voltage
+falls 3 dB below its value at 1 kHz, here:
+
+| edge | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | unit |
+|---|---|---|---|---|
+| high-pass, channel | 21.1 | 9.3 | 123 | Hz |
+| high-pass of the gate node `in` alone | 11.5 | 6.1 | 104 | Hz |
+| high-pass of the feedback stack alone | 16.3 | 6.2 | 55.8 | Hz |
+| low-pass | 194 | 130 | 353 | kHz |
+
+Each pseudo-resistor carries a gate current, and a node of capacitance C carrying Ig has its corner
+times its DC drop near Ig / (2 pi C). The drop becomes output drift after each wake, so the corner at
+`in` on the fast process cannot come much lower (the datasheet gives the bound at each corner).
 The 20 mV tone at its peak when `settle` falls (`make handover CORNER=...`) leaves a step at `out`
 after release, because Cin stores the signal at hand-over. That limit is listed in the design
 review.
@@ -96,9 +107,9 @@ make test    # build, the project's own tests and rule measurements, then signof
 
 `signoff sim`, and with it `make tt`, exits non-zero when any row other than a stretch row misses its
 limit, even a row that `signoff/pending` lists. Run alone at tt_1v20_27, the noise bench exited with 1
-on its missed noise row, and the band bench exited with 0 with both of its stretch rows missed. `make tt`
-on the uncommitted working tree after bb77c80 ran every bench, printed every row and then stopped with
-make's error (exit status 2), because the noise row missed. That row is out of reach and listed in
+on its missed noise row, and the band bench exited with 0 with both of its stretch rows missed. `make tt`,
+run once on a working tree of this version before its final sizes, ran every bench, printed every row
+and then stopped with make's error (exit status 2), because the noise row missed. That row is out of reach and listed in
 `signoff/pending`, so a non-zero exit of `make tt` is expected while it misses. One that comes with a
 missed row not on that list points to a fault.
 
