@@ -10,10 +10,10 @@ vpressure pressure 0 0
 
 * audio: fast settle open
 xmic_audio pressure voc_audio in_audio 0 mic_mems
-xcontrols_audio vdd_dig 0 en_audio settle_audio open_audio static_controls settling=0
+xcontrols_audio vdd_dig 0 en_audio settle_audio open_audio range_audio range_n_audio static_controls settling=0
 xbias_audio vdd 0 en_audio settle_audio pbias_audio nbias_audio rbias_audio piewake_bias
 xbuffer_audio vdd 0 in_audio bufout_audio pbias_audio rbias_audio piewake_buffer
-xfeedback_audio vdd 0 bufout_audio sum_audio out_audio ref_audio settle_audio open_audio en_audio rbias_audio nbias_audio piewake_feedback
+xfeedback_audio vdd 0 bufout_audio sum_audio out_audio ref_audio settle_audio open_audio en_audio rbias_audio nbias_audio range_audio range_n_audio piewake_feedback
 xota_audio vdd 0 ref_audio sum_audio amp_audio nbias_audio piewake_ota
 vprobe_audio amp_audio out_audio dc 0 ac 0
 iprobe_audio 0 amp_audio dc 0 ac 0
@@ -21,10 +21,10 @@ xload_audio out_audio 0 cap_cmim w=81.6u l=81.6u
 
 * fast settle: switch closed
 xmic_settle pressure voc_settle in_settle 0 mic_mems
-xcontrols_settle vdd_dig 0 en_settle settle_settle open_settle static_controls settling=1
+xcontrols_settle vdd_dig 0 en_settle settle_settle open_settle range_settle range_n_settle static_controls settling=1
 xbias_settle vdd 0 en_settle settle_settle pbias_settle nbias_settle rbias_settle piewake_bias
 xbuffer_settle vdd 0 in_settle bufout_settle pbias_settle rbias_settle piewake_buffer
-xfeedback_settle vdd 0 bufout_settle sum_settle out_settle ref_settle settle_settle open_settle en_settle rbias_settle nbias_settle piewake_feedback
+xfeedback_settle vdd 0 bufout_settle sum_settle out_settle ref_settle settle_settle open_settle en_settle rbias_settle nbias_settle range_settle range_n_settle piewake_feedback
 xota_settle vdd 0 ref_settle sum_settle amp_settle nbias_settle piewake_ota
 vprobe_settle amp_settle out_settle dc 0 ac 0
 iprobe_settle 0 amp_settle dc 0 ac 0

@@ -1,4 +1,4 @@
-* Piewake rejection of the analog supply at 1 kHz, referred to the open-circuit voltage
+* Piewake rejection of the analog supply, referred to the open-circuit voltage, at 1 kHz and over the speech band
 * Only the analog supply is driven. The sequencer's buffers sit on the digital supply.
 .include audio_channel.spice
 
@@ -19,13 +19,20 @@ if abs(ref_offset) > 0.05
   quit 1
 end
 
-* signal path
+* signal path, 1 kHz and the band
 ac lin 11 500 1.5k
 let signal_gain = mag(v(out)/v(voc))
+ac dec 20 100 20k
+let band_signal_gain = mag(v(out)/v(voc))
 
 * supply path, same operating point
 alter vpressure ac = 0
 alter vsupply ac = 1
+ac dec 20 100 20k
+let band_psr = db(ac2.band_signal_gain / mag(v(out)))
+meas ac psr_band_db min band_psr from=100 to=20k
+meas ac psr_band_at_hz min_at band_psr from=100 to=20k
+meas ac psr_100_db find band_psr at=100
 ac lin 11 500 1.5k
 let psr = db(ac1.signal_gain / mag(v(out)))
 let pbias_ripple = mag(v(vdd) - v(xchannel.pbias))

@@ -1,8 +1,8 @@
 * Piewake distortion for a 20 mV peak input at 1 kHz
 .include audio_channel.spice
 
-* 1.6 Pa gives 20 mV peak open circuit
-vpressure pressure 0 dc 0 sin(0 1.6 1k)
+* 1.6 Pa gives 20 mV peak open circuit, halved to 10 mV in the 26 dB range
+vpressure pressure 0 dc 0 sin(0 {1.6/(1+gain_high)} 1k)
 
 .control
 op

@@ -196,12 +196,12 @@ def supply(prefix):
             f"v{prefix}_digital {prefix}_vdd_dig 0 {{vdd}}"]
 
 
-def controls(prefix, timed=None):
+def controls(prefix, timed=None, high=0):
+    nets = f"{prefix}_vdd_dig 0 {prefix}_en {prefix}_settle {prefix}_settle_n {prefix}_range {prefix}_range_n"
     if timed is None:
-        return [f"x{prefix}_controls {prefix}_vdd_dig 0 {prefix}_en {prefix}_settle {prefix}_settle_n static_controls settling=0"]
+        return [f"x{prefix}_controls {nets} static_controls settling=0 high={high}"]
     enable, release = timed
-    return [f"x{prefix}_controls {prefix}_vdd_dig 0 {prefix}_en {prefix}_settle {prefix}_settle_n timed_controls "
-            f"enable_time={enable} settle_end={release}"]
+    return [f"x{prefix}_controls {nets} timed_controls enable_time={enable} settle_end={release} high={high}"]
 
 
 def block_subcircuits(channel):
@@ -425,7 +425,7 @@ def wake_deck(header_text, netlist_path, bias_nets):
     lines += [f".include {CHANNEL}"]
     lines += supply("w") + controls("w", (f"{ENABLE_US}u", f"{RELEASE_US}u"))
     lines += ["vw_pressure w_pressure 0 dc 0", "xw_mic w_pressure w_voc w_in 0 mic_mems",
-              "xw w_vdd 0 w_in w_out w_ref w_en w_settle w_settle_n piewake_channel",
+              "xw w_vdd 0 w_in w_out w_ref w_en w_settle w_settle_n w_range w_range_n piewake_channel",
               f"xw_load w_out 0 {LOAD}", ""]
     wake = " ".join(f"v(xw.{net})" for net in bias_nets)
     lines += [".control", "set filetype=ascii", f"save v(w_out) v(w_ref) {wake}",

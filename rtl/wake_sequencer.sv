@@ -1,8 +1,9 @@
 // The wake sequencer takes the Piewake channel from power-down to audio.
-// It passes enable through two flip-flops, then raises bias_en and settle on the same
-// edge and holds settle for settle_count cycles, clamped to 64 to 176.
-// settle then falls and ready rises, and a low enable or a reset returns every output
-// to idle (settle_n high).
+// It passes enable and gain_high through two flip-flops each, then raises bias_en and settle
+// on the same edge and holds settle for settle_count cycles, clamped to 64 to 176. That edge
+// also takes the range (gain_high) and the count, so a change of either while awake waits
+// for the next wake. settle then falls and ready rises, and a low enable or a reset returns
+// every output to idle (settle_n high, 20 dB range).
 
 `timescale 1us/1ns
 
@@ -10,10 +11,13 @@ module wake_sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       gain_high,
     input  logic [7:0] settle_count,
     output logic       bias_en,
     output logic       settle,
     output logic       settle_n,
+    output logic       range,
+    output logic       range_n,
     output logic       ready
 );
 
@@ -22,50 +26,65 @@ module wake_sequencer (
 
     logic       enable_meta;
     logic       enable_sync;
+    logic       gain_meta;
+    logic       gain_sync;
+    logic [7:0] clamped_count;
     logic [7:0] settle_length;
     logic [7:0] cycle;
 
-    // enable synchroniser
+    // enable and range synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             enable_meta <= 1'b0;
             enable_sync <= 1'b0;
+            gain_meta   <= 1'b0;
+            gain_sync   <= 1'b0;
         end else begin
             enable_meta <= enable;
             enable_sync <= enable_meta;
+            gain_meta   <= gain_high;
+            gain_sync   <= gain_meta;
         end
     end
 
     // count clamp
     always_comb begin
         if (settle_count < COUNT_MIN)
-            settle_length = COUNT_MIN;
+            clamped_count = COUNT_MIN;
         else if (settle_count > COUNT_MAX)
-            settle_length = COUNT_MAX;
+            clamped_count = COUNT_MAX;
         else
-            settle_length = settle_count;
+            clamped_count = settle_count;
     end
 
-    // Phase registers. The outputs are the state, and settle_n has its own flip-flop
-    // so that both switch phases change on the same edge.
+    // Phase registers. The outputs are the state, and settle_n and range_n have their own
+    // flip-flops so that both phases of each switch change on the same edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            bias_en  <= 1'b0;
-            settle   <= 1'b0;
-            settle_n <= 1'b1;
-            ready    <= 1'b0;
-            cycle    <= 8'd0;
+            bias_en       <= 1'b0;
+            settle        <= 1'b0;
+            settle_n      <= 1'b1;
+            range         <= 1'b0;
+            range_n       <= 1'b1;
+            ready         <= 1'b0;
+            cycle         <= 8'd0;
+            settle_length <= COUNT_MIN;
         end else if (!enable_sync) begin
             bias_en  <= 1'b0;
             settle   <= 1'b0;
             settle_n <= 1'b1;
+            range    <= 1'b0;
+            range_n  <= 1'b1;
             ready    <= 1'b0;
             cycle    <= 8'd0;
         end else if (!bias_en) begin
-            bias_en  <= 1'b1;
-            settle   <= 1'b1;
-            settle_n <= 1'b0;
-            cycle    <= 8'd1;
+            bias_en       <= 1'b1;
+            settle        <= 1'b1;
+            settle_n      <= 1'b0;
+            range         <= gain_sync;
+            range_n       <= !gain_sync;
+            cycle         <= 8'd1;
+            settle_length <= clamped_count;
         end else if (settle) begin
             if (cycle == settle_length) begin
                 settle   <= 1'b0;

@@ -1,9 +1,9 @@
 * Piewake channel
-.subckt piewake_channel vdd vss in out ref en settle settle_n
+.subckt piewake_channel vdd vss in out ref en settle settle_n range range_n
 
 xbias vdd vss en settle pbias nbias rbias piewake_bias
 xbuffer vdd vss in bufout pbias rbias piewake_buffer
-xfeedback vdd vss bufout sum out ref settle settle_n en rbias nbias piewake_feedback
+xfeedback vdd vss bufout sum out ref settle settle_n en rbias nbias range range_n piewake_feedback
 xota vdd vss ref sum out nbias piewake_ota
 
 * wire loads between blocks
@@ -15,4 +15,6 @@ cwire_ref ref vss 5f
 cwire_pbias pbias vss 5f
 cwire_nbias nbias vss 10f
 cwire_rbias rbias vss 10f
+cwire_range range vss 3f
+cwire_range_n range_n vss 3f
 .ends

@@ -1,12 +1,22 @@
 * Piewake capacitive feedback network
-.subckt piewake_feedback vdd vss bufout sum out ref settle settle_n en rbias nbias
+.subckt piewake_feedback vdd vss bufout sum out ref settle settle_n en rbias nbias range range_n
 * Cin side set at typical for 20 dB, two plates of cin_side square
 .param cin_side=59.3u
 
 * input and feedback capacitors, top plates on sum
+* Cf is two units. The 20 dB range uses both and the 26 dB range only xcf_main. The idle unit's
+* bottom plate goes to vss, so sum keeps its capacitance and no switch touches sum.
 xcin1 sum bufout cap_cmim w={cin_side} l={cin_side}
 xcin2 sum bufout cap_cmim w={cin_side} l={cin_side}
-xcf sum out cap_cmim w=25.8u l=25.8u
+xcf_main sum out cap_cmim w=18.24u l=18.24u
+xcf_range sum cfplate cap_cmim w=18.24u l=18.24u
+
+* range switches on the bottom plate of xcf_range
+* closed to out in the 20 dB range, and in power-down, where the sequencer idles at 20 dB
+xrange_n out range_n cfplate vss sg13_lv_nmos w=0.5u l=0.13u
+xrange_p out range cfplate vdd sg13_lv_pmos w=0.5u l=0.13u
+* plate to vss in the 26 dB range
+xrange_ground cfplate range vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * refresh level for the stack gates, and the hold bias one drop below it
 * The stack's drop is its gate current times its resistance, and the gate current grows with a
@@ -149,4 +159,5 @@ cw_divtop divtop vss 2f
 cw_divref divref vss 3f
 cw_fgate fgate vss 2f
 cw_en_n en_n vss 1f
+cw_cfplate cfplate vss 2f
 .ends

@@ -1,5 +1,5 @@
 * Wake sequencer RTL in ngspice, run by d_cosim on Icarus
-.subckt wake_sequencer_cosim vdd_dig vss clk rst_n enable bias_en settle settle_n ready params: settle_count=100
+.subckt wake_sequencer_cosim vdd_dig vss clk rst_n enable gain_high bias_en settle settle_n range range_n ready params: settle_count=100
 
 * settle_count bits
 Vcount7 count7 vss {vdd*(floor(settle_count/128) - 2*floor(settle_count/256))}
@@ -12,21 +12,21 @@ Vcount1 count1 vss {vdd*(floor(settle_count/2) - 2*floor(settle_count/4))}
 Vcount0 count0 vss {vdd*(floor(settle_count/1) - 2*floor(settle_count/2))}
 
 * input bridges
-Ainputs [%vd clk vss %vd rst_n vss %vd enable vss
+Ainputs [%vd clk vss %vd rst_n vss %vd enable vss %vd gain_high vss
 + %vd count7 vss %vd count6 vss %vd count5 vss %vd count4 vss
 + %vd count3 vss %vd count2 vss %vd count1 vss %vd count0 vss]
-+ [d_clk d_rst_n d_enable d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
++ [d_clk d_rst_n d_enable d_gain_high d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
 + input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
 
 * RTL
 * Inputs go in port order, settle_count MSB first, because ivlng maps vectors big-endian.
-Asequencer [d_clk d_rst_n d_enable d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
-+ [d_bias_en d_settle d_settle_n d_ready] sequencer_rtl
+Asequencer [d_clk d_rst_n d_enable d_gain_high d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
++ [d_bias_en d_settle d_settle_n d_range d_range_n d_ready] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"] delay=1n
 
 * output bridges
-Aoutputs [d_bias_en d_settle d_settle_n d_ready] [bias_en_drive settle_drive settle_n_drive ready_drive]
+Aoutputs [d_bias_en d_settle d_settle_n d_range d_range_n d_ready] [bias_en_drive settle_drive settle_n_drive range_drive range_n_drive ready_drive]
 + output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=2n t_fall=2n
 
@@ -34,6 +34,8 @@ Aoutputs [d_bias_en d_settle d_settle_n d_ready] [bias_en_drive settle_drive set
 Xbias_en bias_en bias_en_drive vdd_dig vss sg13g2_buf_1
 Xsettle settle settle_drive vdd_dig vss sg13g2_buf_1
 Xsettle_n settle_n settle_n_drive vdd_dig vss sg13g2_buf_1
+Xrange range range_drive vdd_dig vss sg13g2_buf_1
+Xrange_n range_n range_n_drive vdd_dig vss sg13g2_buf_1
 Xready ready ready_drive vdd_dig vss sg13g2_buf_1
 
 .ends
