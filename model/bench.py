@@ -17,6 +17,11 @@ AUDIO = (20.0, 20e3)
 THD_AMPLITUDE = 0.02
 
 
+def thd_amplitude():
+    """The THD rows' input peak: 20 mV in the 20 dB range, 10 mV in the 26 dB range."""
+    return THD_AMPLITUDE / (1 + blocks.GAIN_HIGH)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -25,6 +30,7 @@ def main():
     channel = blocks.Channel(blocks.CHANNEL.read_text(), cells)
     corner = {"corner": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
               "temp_c": float(os.environ["SIGNOFF_TEMP"])}
+    blocks.GAIN_HIGH = blocks.gain_high_from(os.environ)
 
     probes = blocks.Probes(channel, cells)
     for name, text in blocks.small_signal_decks(header, netlist_path, channel, probes).items():
@@ -42,13 +48,13 @@ def main():
 
     # stack and gate node driven at the model's own swings for the THD level
     p = model.check_parameters(results["parameters"])
-    swing = THD_AMPLITUDE * abs(model.channel_gain(1e3, p))
+    swing = thd_amplitude() * abs(model.channel_gain(1e3, p))
     stack = folder / "model_stack.sp"
     stack.write_text(blocks.stack_deck(header, netlist_path, cells, results["rest"], swing))
     blocks.run_ngspice(stack, folder / "model_stack.log")
     results["stack_drive"] = blocks.read_stack(folder / "stack_drive.raw", results["rest"]["out"])
 
-    swing = THD_AMPLITUDE * abs(model.input_divider(1e3, p["c_source"], p["c_node"], p["g_node"]))
+    swing = thd_amplitude() * abs(model.input_divider(1e3, p["c_source"], p["c_node"], p["g_node"]))
     gate = folder / "model_gate.sp"
     gate.write_text(blocks.gate_deck(header, netlist_path, channel, results["rest"], swing))
     blocks.run_ngspice(gate, folder / "model_gate.log")
@@ -83,7 +89,7 @@ def evaluate(results):
     follower, ota = blocks.transfer_curves(results)
     stack = blocks.stack_curves(results)
     gate = blocks.gate_curves(results)
-    figures["thd_pct"] = model.thd_pct(model.channel_period(THD_AMPLITUDE, p, follower, ota, stack, gate))
+    figures["thd_pct"] = model.thd_pct(model.channel_period(thd_amplitude(), p, follower, ota, stack, gate))
 
     spectra = results["noise"]
     frequency = np.asarray(spectra["frequency"])

@@ -91,6 +91,22 @@ def capacitors_between(cells, cell, first, second):
     return found
 
 
+def feedback_capacitors(cells, high):
+    """The Cf units in use: those from sum to out, and in the 20 dB range those that a switch gated
+    by range_n joins to out."""
+    units = capacitors_between(cells, "piewake_feedback", "sum", "out")
+    if high:
+        return units
+    joined = set()
+    for model in MOS_MODELS:
+        for name, nets in devices(cells, "piewake_feedback", model):
+            if nets[1] == "range_n" and "out" in (nets[0], nets[2]):
+                joined.add(nets[2] if nets[0] == "out" else nets[0])
+    for net in sorted(joined):
+        units += [name for name, nets in devices(cells, "piewake_feedback", "cap_cmim") if set(nets[:2]) == {"sum", net}]
+    return units
+
+
 def gated_by(cells, cell, net):
     """(name, model) of the MOS devices of cell whose gate is on net."""
     found = []
@@ -196,7 +212,24 @@ def supply(prefix):
             f"v{prefix}_digital {prefix}_vdd_dig 0 {{vdd}}"]
 
 
-def controls(prefix, timed=None, high=0):
+# Range of every block deck: 0 for 20 dB, 1 for 26 dB. The bench sets it once, from the run.
+GAIN_HIGH = 0
+
+
+def gain_high_from(environment):
+    """The run's range from signoff's SIGNOFF_GAIN_HIGH, 0 where the run sets none."""
+    text = environment.get("SIGNOFF_GAIN_HIGH", "0").strip()
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_GAIN_HIGH is {text!r}, not 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise ValueError(f"SIGNOFF_GAIN_HIGH is {text!r}, not 0 or 1")
+    return int(value)
+
+
+def controls(prefix, timed=None, high=None):
+    high = GAIN_HIGH if high is None else high
     nets = f"{prefix}_vdd_dig 0 {prefix}_en {prefix}_settle {prefix}_settle_n {prefix}_range {prefix}_range_n"
     if timed is None:
         return [f"x{prefix}_controls {nets} static_controls settling=0 high={high}"]
@@ -234,7 +267,8 @@ def small_signal_decks(header_text, netlist_path, channel, probes):
     decks = {}
 
     lines = ["* Piewake model: the transistor channel's gain"] + start
-    lines += [f".include {BENCHES / 'audio_channel.spice'}", "vpressure pressure 0 dc 0 ac 1"]
+    lines += [f".include {BENCHES / 'audio_channel.spice'}", f".param gain_high={GAIN_HIGH}",
+              "vpressure pressure 0 dc 0 ac 1"]
     lines += [".control", "set filetype=ascii", "op", f"write op_channel.raw {' '.join(probes.of('channel'))}",
               "ac dec 10 1 1meg", "write ac_channel.raw v(out) v(voc)", ".endc", ".end"]
     decks["channel"] = lines
@@ -479,7 +513,7 @@ class Probes:
         self.c_in = [f"@c.xb.{feedback}.{name}.c1[capacitance]"
                      for name in capacitors_between(cells, "piewake_feedback", "sum", "bufout")]
         self.c_f = [f"@c.xb.{feedback}.{name}.c1[capacitance]"
-                    for name in capacitors_between(cells, "piewake_feedback", "sum", "out")]
+                    for name in feedback_capacitors(cells, GAIN_HIGH)]
         follower = gated_by(cells, "piewake_buffer", "in")
         pair = gated_by(cells, "piewake_ota", "inn")
         self.gate_in = [f"@n.xa.{buffer}.{name}.n{kind}[{part}]" for name, kind in follower for part in ("igs", "igd", "igb")]

@@ -17,11 +17,15 @@ LEVELS_MV = [1, 2, 3, 5, 7, 10, 14, 20]
 SETTLE_COUNTS = list(range(64, 177, 8))
 
 
-def load(run, corners):
-    """params.json of every corner under run. A corner missing or garbled fails."""
+def load(run, corners, high=False):
+    """params.json of every corner under run, in the 20 dB range or the 26 dB one. A corner missing or
+    garbled fails."""
     found = {}
     for corner in corners:
-        path = Path(run) / corner / "spec" / "model" / corner / "params.json"
+        if high:
+            path = Path(run) / f"{corner}_high" / "spec" / "model" / f"{corner}_gain_high_1.0" / "params.json"
+        else:
+            path = Path(run) / corner / "spec" / "model" / corner / "params.json"
         if not path.is_file():
             raise ValueError(f"{path} is missing; run make model")
         found[corner] = blocks.read_params(path)
@@ -90,6 +94,22 @@ def main(run, summary):
 
     lines += ["", "The feedback stack's and the gate node's curves are taken at the 20 mV level and used at every level.",
               "", "| corner | largest noise contributor | uVrms, 20 Hz to 20 kHz |", "|---|---|---|"] + largest
+    lines += ["", "In the 26 dB range, from block simulations with that range selected:", "",
+              "| corner | model gain (dB) | transistor gain (dB) | THD at 10 mV (%) | noise (uVrms) | supply rejection (dB) |",
+              "|---|---|---|---|---|---|"]
+    for corner, result in load(run, CORNERS, high=True).items():
+        p = model.check_parameters(result["parameters"])
+        follower, ota = blocks.transfer_curves(result)
+        stack, gate = blocks.stack_curves(result), blocks.gate_curves(result)
+        gain = model.channel_gain(1e3, p)
+        thd10 = model.thd_pct(model.channel_period(0.01, p, follower, ota, stack, gate))
+        frequency = np.asarray(result["noise"]["frequency"])
+        densities = model.noise_contributors(frequency, p, result["noise"]["at_bufout"], result["noise"]["at_out"])
+        inside = (frequency >= AUDIO[0]) & (frequency <= AUDIO[1])
+        total = 1e6 * model.integrated_rms(frequency[inside], sum(densities.values())[inside])
+        psr = model.supply_rejection_db(gain, model.supply_paths(1e3, p).values())
+        lines.append(f"| {corner} | {float(model.db(gain)):.3f} | {result['transistor_gain_db']:.3f} | {thd10:.3g} | "
+                     f"{total:.3g} | {psr:.3g} |")
     write_csv(run / "thd_against_level.csv", ["corner", "amplitude_mv_peak", "thd_pct"], thd_rows)
     write_csv(run / "noise_spectrum.csv", ["corner", "frequency_hz"] + [f"{name}_nv_per_rthz" for name in names], noise_rows)
     write_csv(run / "noise_contributors.csv", ["corner", "contributor", "uvrms_20hz_20khz"], total_rows)

@@ -373,6 +373,21 @@ class Results(unittest.TestCase):
         with self.assertRaises(ValueError):
             blocks.capacitors_between(cells, "piewake_feedback", "sum", "ref")
 
+    def test_feedback_units_by_range(self):
+        cells = blocks.subcircuits((CASES / "feedback_units.spice").read_text())
+        self.assertEqual(blocks.feedback_capacitors(cells, 1), ["xcf_main"])
+        self.assertEqual(blocks.feedback_capacitors(cells, 0), ["xcf_main", "xcf_range"])
+        single = blocks.subcircuits((CASES / "feedback.spice").read_text())
+        self.assertEqual(blocks.feedback_capacitors(single, 0), ["xcf"])
+
+    def test_range_from_the_run(self):
+        self.assertEqual(blocks.gain_high_from({}), 0)
+        self.assertEqual(blocks.gain_high_from({"SIGNOFF_GAIN_HIGH": "1.0"}), 1)
+        self.assertEqual(blocks.gain_high_from({"SIGNOFF_GAIN_HIGH": "0"}), 0)
+        for garbled in ("2", "0.5", "high", ""):
+            with self.assertRaises(ValueError):
+                blocks.gain_high_from({"SIGNOFF_GAIN_HIGH": garbled})
+
     def test_summing_node_from_three_runs(self):
         # a node with Cin 10 pF, Cf 1 pF with 30 pS, 0.5 pF to ground and a coupling that follows out
         s = 2j * math.pi * np.array([1.0, 1e3])
