@@ -22,7 +22,9 @@ set_input_transition 2.0 $data_inputs
 set_load 0.02 [all_outputs]
 
 # enable is asynchronous and meets a two-flop synchroniser. It still gets the common
-# input budget, so that its first stage keeps a setup and a hold check.
+# input budget, so that its first stage keeps a setup and a hold check. gain_high and
+# settle_count are steady for a cycle before the wake edge samples them, and the same
+# budget is kept on them rather than a false path.
 set_input_delay $io_delay -clock clk $data_inputs
 set_output_delay $io_delay -clock clk [all_outputs]
 

@@ -1,9 +1,9 @@
 // The wake sequencer takes the Piewake channel from power-down to audio.
-// It passes enable and gain_high through two flip-flops each, then raises bias_en and settle
-// on the same edge and holds settle for settle_count cycles, clamped to 64 to 176. That edge
-// also takes the range (gain_high) and the count, so a change of either while awake waits
-// for the next wake. settle then falls and ready rises, and a low enable or a reset returns
-// every output to idle (settle_n high, 20 dB range).
+// It passes enable through two flip-flops, then raises bias_en and settle on the same edge and
+// holds settle for settle_count cycles, clamped to 64 to 176. That edge also takes gain_high
+// as the range and the clamped count, so a change of either while awake waits for the next
+// wake. settle then falls and ready rises, and a low enable or a reset returns every output
+// to idle (settle_n high, 20 dB range).
 
 `timescale 1us/1ns
 
@@ -26,24 +26,18 @@ module wake_sequencer (
 
     logic       enable_meta;
     logic       enable_sync;
-    logic       gain_meta;
-    logic       gain_sync;
     logic [7:0] clamped_count;
     logic [7:0] settle_length;
     logic [7:0] cycle;
 
-    // enable and range synchronisers
+    // enable synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             enable_meta <= 1'b0;
             enable_sync <= 1'b0;
-            gain_meta   <= 1'b0;
-            gain_sync   <= 1'b0;
         end else begin
             enable_meta <= enable;
             enable_sync <= enable_meta;
-            gain_meta   <= gain_high;
-            gain_sync   <= gain_meta;
         end
     end
 
@@ -59,6 +53,11 @@ module wake_sequencer (
 
     // Phase registers. The outputs are the state, and settle_n and range_n have their own
     // flip-flops so that both phases of each switch change on the same edge.
+    //
+    // gain_high and settle_count are taken without a synchroniser of their own. They are
+    // static while enabled and may change at the latest in the clock cycle in which enable
+    // rises, so by the wake edge they have been steady for at least a cycle. A second
+    // synchroniser would race the one on enable and could hand this wake the previous range.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             bias_en       <= 1'b0;
@@ -81,8 +80,8 @@ module wake_sequencer (
             bias_en       <= 1'b1;
             settle        <= 1'b1;
             settle_n      <= 1'b0;
-            range         <= gain_sync;
-            range_n       <= !gain_sync;
+            range         <= gain_high;
+            range_n       <= !gain_high;
             cycle         <= 8'd1;
             settle_length <= clamped_count;
         end else if (settle) begin

@@ -20,7 +20,8 @@ Ainputs [%vd clk vss %vd rst_n vss %vd enable vss %vd gain_high vss
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
 
 * RTL
-* Inputs go in port order, settle_count MSB first, because ivlng maps vectors big-endian.
+* Inputs and outputs each go in port order, settle_count MSB first, because ivlng maps ports
+* in declaration order and vectors big-endian.
 Asequencer [d_clk d_rst_n d_enable d_gain_high d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
 + [d_bias_en d_settle d_settle_n d_range d_range_n d_ready] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"] delay=1n

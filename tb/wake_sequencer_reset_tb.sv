@@ -10,13 +10,15 @@ module wake_sequencer_reset_tb;
     logic       clock_running = 1'b0;
     logic       rst_n = 1'b1;
     logic       enable = 1'b0;
+    logic       gain_high = 1'b0;
     logic [7:0] settle_count = 8'd100;
 
-    logic bias_en, settle, settle_n, ready;
+    logic bias_en, settle, settle_n, range, range_n, ready;
 
     wake_sequencer dut (
-        .clk(clk), .rst_n(rst_n), .enable(enable), .settle_count(settle_count),
-        .bias_en(bias_en), .settle(settle), .settle_n(settle_n), .ready(ready)
+        .clk(clk), .rst_n(rst_n), .enable(enable), .gain_high(gain_high),
+        .settle_count(settle_count), .bias_en(bias_en), .settle(settle), .settle_n(settle_n),
+        .range(range), .range_n(range_n), .ready(ready)
     );
 
     always #(PERIOD / 2) if (clock_running) clk = ~clk;
@@ -28,10 +30,10 @@ module wake_sequencer_reset_tb;
     logic   armed = 1'b0;
 
     task automatic check(input string where);
-        logic [3:0] outputs;
-        outputs = {bias_en, settle, settle_n, ready};
+        logic [5:0] outputs;
+        outputs = {bias_en, settle, settle_n, range, range_n, ready};
         samples = samples + 1;
-        for (int i = 0; i < 4; i++) begin
+        for (int i = 0; i < 6; i++) begin
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                 unknown_outputs = unknown_outputs + 1;
                 if (unknown_outputs <= 8)
@@ -75,8 +77,9 @@ module wake_sequencer_reset_tb;
         enable = 1'b0;
         #(PERIOD * 10);
 
-        // Reset again in the settle phase
+        // Reset again in the settle phase, 26 dB range
         settle_count = 8'd255;
+        gain_high = 1'b1;
         enable = 1'b1;
         #(PERIOD * 40.4);
         rst_n = 1'b0;
@@ -85,6 +88,18 @@ module wake_sequencer_reset_tb;
         #(PERIOD * 2);
         rst_n = 1'b1;
         #(PERIOD * 200);
+        enable = 1'b0;
+        #(PERIOD * 10);
+
+        // Reset in audio, 26 dB range
+        enable = 1'b1;
+        #(PERIOD * 190.6);
+        rst_n = 1'b0;
+        #1;
+        check("reset in audio");
+        #(PERIOD * 2);
+        rst_n = 1'b1;
+        #(PERIOD * 10);
         enable = 1'b0;
         #(PERIOD * 10);
 
