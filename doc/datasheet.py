@@ -71,12 +71,22 @@ NOISE_LABELS = {
 class Figure:
     """One line of values.csv."""
 
-    def __init__(self, row, corner, sample, statistic, value, unit, netlist):
+    def __init__(self, row, corner, sample, statistic, value, unit, netlist, at=None):
         self.row, self.corner, self.sample, self.statistic = row, corner, sample, statistic
         self.value, self.unit, self.netlist = value, unit, netlist
+        self.at = at or {}
 
 
 # Run tables
+
+AT_PARAMETER = re.compile(r" ([a-z_]+)=([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(?=$| |,)")
+
+
+def split_at(where):
+    """The where column without the parameters that a row's at sets, and those parameters."""
+    parameters = {name: float(value) for name, value in AT_PARAMETER.findall(where)}
+    return AT_PARAMETER.sub("", where), parameters
+
 
 def parse_where(where):
     """(corner, sample, statistic) from the where column: a corner, then a sample or a statistic."""
@@ -106,11 +116,12 @@ def read_values(path):
             raise ValueError(f"{path} line {number}: {fields[2]!r} is not a number") from None
         if not math.isfinite(value):
             raise ValueError(f"{path} line {number}: the value is not finite")
+        where, at = split_at(fields[1])
         try:
-            corner, sample, statistic = parse_where(fields[1])
+            corner, sample, statistic = parse_where(where)
         except ValueError as error:
             raise ValueError(f"{path} line {number}: {error}") from None
-        figures.append(Figure(fields[0], corner, sample, statistic, value, fields[3], fields[4]))
+        figures.append(Figure(fields[0], corner, sample, statistic, value, fields[3], fields[4], at))
     if not figures:
         raise ValueError(f"{path} holds no figure")
     return figures

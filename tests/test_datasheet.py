@@ -30,6 +30,17 @@ class Values(unittest.TestCase):
                          ("tt_1v20_27", None, "3sigma of 300 samples"))
         self.assertEqual(datasheet.parse_where("ff_1v32_85"), ("ff_1v32_85", None, None))
 
+    def test_places_with_a_range(self):
+        self.assertEqual(datasheet.split_at("tt_1v20_27 gain_high=1.0"), ("tt_1v20_27", {"gain_high": 1.0}))
+        self.assertEqual(datasheet.split_at("ss_1v08_m20 gain_high=1.0 sample 3"),
+                         ("ss_1v08_m20 sample 3", {"gain_high": 1.0}))
+        self.assertEqual(datasheet.split_at("ff_1v32_85"), ("ff_1v32_85", {}))
+        figures = datasheet.read_values(CASES / "values_ranges.csv")
+        self.assertEqual([(figure.row, figure.corner, figure.at) for figure in figures],
+                         [("gain", "tt_1v20_27", {}), ("gain_high", "tt_1v20_27", {"gain_high": 1.0}),
+                          ("gain_high", "ss_1v08_m20", {"gain_high": 1.0})])
+        self.assertEqual(figures[2].sample, 2)
+
     def test_least_typical_greatest_with_the_least_at_slow(self):
         summary = datasheet.summarise(self.figures, "gain", "tt_1v20_27")
         self.assertEqual((summary["least"], summary["typical"], summary["greatest"]), (19.9, 20.18, 20.3))
