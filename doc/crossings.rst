@@ -44,9 +44,43 @@ falling slew on an earlier OTA, which led to shorter diode loads (see the design
 gate elements at ``in`` were narrowed and lifted at wake, the drift at ff_1v32_m20 was 32.4 mV, and
 the first version of the new stack bias gave 2.17% THD there.
 
-The thinnest margin found inside the ranges is the drift on the ff process at 1.08 V and 27 C,
-19.4 mV against 20 (``signoff sim drift --corner ff_1v32_85 --at vdd=1.08 --at temp=27``). There
-the stack drops 24 mV, because the input pair's gate current at 1.08 V is about 1.4 times that at
-1.32 V, and the stack's sink carries little of its leakage share at 27 C. Shorter gate elements at
-``in`` took it to 18.3 mV in a scratch sweep and cost margin at ss_1v08_m20 and ff_1v32_85, so they
-were not kept.
+The table above predates the second gain range and the shorter input pair.
+
+Drift on the fast process with a 1.08 V supply
+----------------------------------------------
+
+The thinnest margin found inside the ranges was the drift on the ff process at 1.08 V and 27 C,
+19.6 mV in the 20 dB range and 20.3 mV in the 26 dB range against 20. There the stack dropped
+24 mV, because the input pair carried 4.0 pA of gate current against 2.4 pA at 1.32 V. Shorter
+gate elements at ``in`` had taken it to 18.3 mV in a scratch sweep and cost margin at ss_1v08_m20
+and ff_1v32_85, so they were not kept.
+
+The pair's net gate current is its gate-channel tunnelling, which grows with its area, less the
+tunnelling from its drain overlap, which grows with its width alone and falls as the supply falls,
+because the diode node then sits closer to the gate. A shorter pair therefore carries less net
+current at the same width. With the pair at 300u/0.5u instead of 300u/1u the stack drops 15.6 mV
+at this crossing instead of 25.4 mV (operating points with the schematic OTA). Half the width at
+l=1u went the other way, 6.5 pA instead of 3.4 pA at ff_1v32_85, because the narrower pair needs
+more gate-source voltage.
+
+The drift there, and at the locked corners, now reads as follows. Each figure is the worst of the
+two ranges' runs of one command, and both ranges are given.
+
+=========================== =================== =================== ===============================================================================
+crossing                    20 dB range (mV)    26 dB range (mV)    command
+=========================== =================== =================== ===============================================================================
+ff, 1.08 V, 27 C            11.9                12.6                ``signoff sim signoff/piewake.toml drift --corner ff_1v32_85 --at vdd=1.08 --at temp=27 --at gain_high=0,1``
+tt_1v20_27                  6.0                 9.5                 ``signoff sim signoff/piewake.toml drift --corner tt_1v20_27 --at gain_high=0,1``
+ss_1v08_m20                 7.3                 7.8                 ``signoff sim signoff/piewake.toml drift --corner ss_1v08_m20 --at gain_high=0,1``
+ff_1v32_85                  4.6                 8.6                 ``signoff sim signoff/piewake.toml drift --corner ff_1v32_85 --at gain_high=0,1``
+=========================== =================== =================== ===============================================================================
+
+The 26 dB range doubles the part of the drift that comes from ``in``, which is why it reads higher
+at tt_1v20_27 and ff_1v32_85, where ``in`` still moves after the window opens.
+
+THD in the 26 dB range, with a 10 mV peak input, is closest to its limit on the fast process in
+the cold. It reads 0.85% at ff_1v32_m20 and 0.79% at ff_1v32_85, against 0.38% and 0.50% in the
+20 dB range with 20 mV (``signoff sim crossings/fast_cold.toml thd --corner ff_1v32_m20 --at
+gain_high=0,1`` and ``signoff sim signoff/piewake.toml thd --corner ff_1v32_85 --at
+gain_high=0,1``). The stack sees the same output swing against half the capacitance there, so
+its resistance on the fast process in the cold is what holds THD, and it was left as it was.

@@ -6,13 +6,20 @@
 * input and feedback capacitors, top plates on sum
 * Cf is two units. The 20 dB range uses both and the 26 dB range only xcf_main. The idle unit's
 * bottom plate goes to vss, so sum keeps its capacitance and no switch touches sum.
+* The units are unequal. With two 18.24u units the 26 dB range read 26.01, 25.99 and 25.82 dB
+* at tt, ss and ff against 20.17, 20.17 and 20.02 dB, because the OTA's finite gain costs the
+* higher noise gain more. 1% off xcf_main and 3% onto xcf_range put both ranges' spread
+* about the middle of their windows (signoff sim gain at each corner).
 xcin1 sum bufout cap_cmim w={cin_side} l={cin_side}
 xcin2 sum bufout cap_cmim w={cin_side} l={cin_side}
-xcf_main sum out cap_cmim w=18.24u l=18.24u
-xcf_range sum cfplate cap_cmim w=18.24u l=18.24u
+xcf_main sum out cap_cmim w=18.15u l=18.15u
+xcf_range sum cfplate cap_cmim w=18.53u l=18.53u
 
 * range switches on the bottom plate of xcf_range
 * closed to out in the 20 dB range, and in power-down, where the sequencer idles at 20 dB
+* They touch only out, which the OTA drives, and the plate, so their leakage never reaches sum.
+* At 2u the fast-settle margin moved by under 0.1 degree at ff_1v32_85 (loop bench, scratch
+* copy), so they stay small.
 xrange_n out range_n cfplate vss sg13_lv_nmos w=0.5u l=0.13u
 xrange_p out range cfplate vdd sg13_lv_pmos w=0.5u l=0.13u
 * plate to vss in the 26 dB range
@@ -107,11 +114,14 @@ xpowerdown divtop en_n vdd vdd sg13_lv_pmos w=8u l=0.13u
 xtop divtop divref vss rppd w=1u l=184.8u b=0
 xbottom divref vss vss rppd w=1u l=279u b=0
 
-* ref filter, 0.5 to 3.4 Hz over the corners
+* ref filter, 0.4 to 2.2 Hz over the corners
 * The amplifier gives ref its noise gain of 11.5, so an unfiltered divider put 6.3 V/V of supply
-* ripple on out. A single long element into 30 pF takes ref below the audio band. ref carries
-* only the input pair's gate current (1.4 pA at tt_1v20_27, 5 pA at ff_1v32_85), so the
-* element drops 4 to 8 mV, and 12 mV at ff with a 1.08 V supply.
+* ripple on out. A single long element into 45 pF takes ref below the audio band. ref carries
+* only the input pair's gate current (0.5 pA at tt_1v20_27, 2.5 pA at ff with a 1.08 V supply
+* and 85 C), so the element drops 1.8 and 3.9 mV at those two (op of the channel).
+* A second element and a middle node would give a steeper filter, but ngspice then found the
+* operating point only with ref near vss at tt_1v20_27 and ss_1v08_m20. A longer element did
+* the same at ss_1v08_m20. More capacitance is the safe lever.
 * The element's gate sits one replica drop below divref on a core-derived current, so that its
 * resistance tracks the corners (4.5e9 at tt_1v20_27). Its saturation current stays 4 to 6
 * times above the gate current.
@@ -122,8 +132,11 @@ xfilter divref fgate ref ref sg13_lv_pmos w=0.15u l=60u
 xpdfgate fgate en_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * filter bypass in fast settle
-* ref is within 0.4 mV of divref 63 us after enable at ss_1v08_m20, where the NMOS is off near
-* 0.65 V and the PMOS has about 0.1 V of overdrive. The shortest settle count still leaves it set.
+* At ss_1v08_m20 the NMOS is off near 0.65 V and the PMOS has about 0.1 V of overdrive, so the
+* PMOS alone charges ref. With 45 pF it leaves ref 7.6 mV short at the shortest settle count
+* and within 0.4 mV after 100 us (scratch wake at ss_1v08_m20). At 0.3u it was 0.3 mV short
+* at the shortest count, but with the 600u pbias element the loop bench's operating point at
+* ss_1v08_m20 then fell to ref near vss.
 xbypassn divref settle ref vss sg13_lv_nmos w=0.2u l=0.13u
 xbypassp divref settle_n ref vdd sg13_lv_pmos w=0.2u l=0.13u
 
@@ -134,18 +147,24 @@ xpowerdown_ref ref en_n divref vss sg13_lv_nmos w=0.15u l=0.13u
 
 * supply balance on ref
 * The input pair's gate-drain overlap (0.145 pF each) injects the diode nodes' supply ripple into
-* both inputs. At sum it reaches out through Cf, at ref through 30 pF and the noise gain, and the
-* two do not cancel (39.2 dB at ff_1v32_85). 0.25 pF from vdd adds the missing charge at ref, which
-* gives 56.2, 54.9 and 52.5 dB at tt, ss and ff.
-xbalance vdd ref cap_cmim w=13u l=13u
+* both inputs. At sum it reaches out through Cf, at ref through the filter capacitance and the
+* noise gain, and the two do not cancel (39.2 dB at ff_1v32_85 with 30 pF). A plate from vdd adds
+* the missing charge at ref. Its size is set at 100 Hz, where what is left of the divider and
+* the buffer's supply ripple also has to be met. As the lowest rejection from 100 Hz to 20 kHz,
+* 17u, 18.5u and 20u gave 41.9, 45.5 and 51.1 dB at ff_1v32_85 but 42.9, 43.0 and 42.4 dB at
+* ss_1v08_m20 (scratch copies of the psr bench).
+xbalance vdd ref cap_cmim w=18.5u l=18.5u
 
-* 30 pF on ref
+* 45 pF on ref
 xbypass1 ref vss cap_cmim w=58u l=58u
 xbypass2 ref vss cap_cmim w=58u l=58u
 xbypass3 ref vss cap_cmim w=58u l=58u
 xbypass4 ref vss cap_cmim w=58u l=58u
 xbypass5 ref vss cap_cmim w=58u l=58u
 xbypass6 ref vss cap_cmim w=58u l=58u
+xbypass7 ref vss cap_cmim w=58u l=58u
+xbypass8 ref vss cap_cmim w=58u l=58u
+xbypass9 ref vss cap_cmim w=58u l=58u
 
 * wire loads
 cw_pgate pgate vss 3f

@@ -1,14 +1,14 @@
 * piewake_ota: symmetrical OTA with adaptive tail current
 .subckt piewake_ota vdd vss inp inn out nbias
 
-* input pair
-* weak inversion, 300 um2 each for flicker; Ig 1.5 pA at tt and 4.5 pA at ff_1v32_85
-* Ig grows with the tail current, because a lower diode node leaves less gate-drain
-* tunnelling to cancel the gate-source part. Five tail units gave 1.0 pA at tt and almost
-* none at ff_1v32_85 (op of the channel).
-* a shorter, wider device leaks less gate current for the same flicker, so L stays at 1u
-XM1 d1 inp tail vss sg13_lv_nmos w=300u l=1u ng=30
-XM2 d2 inn tail vss sg13_lv_nmos w=300u l=1u ng=30
+* input pair, weak inversion
+* The net gate current is the gate-channel part, which grows with W times L, less the
+* gate-drain overlap part, which grows with W alone and shrinks on a low supply. At l=1u the
+* stack dropped 25 mV at the ff process on a 1.08 V supply, and l=0.5u takes the pair's current
+* there from 4.2 to 2.3 pA (op of the channel). Half the width at l=1u doubled it at ff_1v32_85.
+* A lower diode node also leaves less overlap tunnelling, so Ig grows with the tail current.
+XM1 d1 inp tail vss sg13_lv_nmos w=300u l=0.5u ng=30
+XM2 d2 inn tail vss sg13_lv_nmos w=300u l=0.5u ng=30
 
 * tail, seven nbias units
 * I5 is 7 uA at tt and 4.2 uA at ss_1v08_m20 from piewake_bias. Five units gave a rising
