@@ -133,8 +133,9 @@ OTA
 
 Input gate current 32 pA at ff_1v32_85
    A 100u/2u input pair, with the subtractor conducting at idle, leaked 32 pA into ``sum``. Gate
-   current grows with length and hardly with width at this bias, so the pair is now 300u/1u, and the
-   subtractor has a dead zone. It leaks 7.6 pA at ff_1v32_85.
+   current grows with length and hardly with width at this bias, so the pair went to 300u/1u, and
+   the subtractor has a dead zone. It leaked 7.6 pA at ff_1v32_85. The pair is 300u/0.5u since the
+   second gain range (see Drift on a 1.08 V supply, under Second gain range).
 
 Subtractor conducting at idle
    Equal copies and sinks leave the injectors on by mismatch and length modulation (7.5 uA at ff).
@@ -676,3 +677,72 @@ Wake time counted before release
    The first wake figure counted the level held in fast settle as settled, and gave 11.7 us at
    tt_1v20_27, before ``settle`` falls at 103 us. The gain is the audio gain only once ``settle``
    falls, so the wake time now starts no earlier than the release.
+
+Second gain range
+-----------------
+
+The 26 dB range uses one of two Cf units, and the idle unit's bottom plate goes to vss, so ``sum``
+keeps its capacitance and no switch touches ``sum`` or ``in``. The sequencer takes ``gain_high`` at
+the wake edge and drives ``range`` and ``range_n``, so the range moves only at a wake, inside fast
+settle, or at power-down, where it returns to 20 dB. Before the range was built, three weak spots of
+the 20 dB channel were closed, because the 26 dB range doubles what ``in`` adds to the drift and
+halves the capacitance that the stack works against.
+
+Split Cf in the 26 dB range
+   Two 18.24u units, the idle one on vss, gave THD of 0.744% at ff_1v32_85 and 0.854% at the ff
+   process with 1.32 V and -20 C for a 10 mV peak input (``signoff sim thd --at gain_high=1`` at
+   ff_1v32_85, and with ``crossings/fast_cold.toml`` at ff_1v32_m20), against 1%. The split was kept
+   and the fallback of a second Cin switched at ``bufout`` was not built, because it would raise
+   the 20 dB range's noise gain from about 13.5 to 24. The 26 dB range also read 26.01, 25.99 and
+   25.82 dB at tt, ss and ff against 20.17, 20.17 and 20.02 dB, because the OTA's finite gain costs
+   the higher noise gain more. The units are now 18.15u and 18.53u, which puts both ranges' spread
+   about the middle of their windows.
+
+Drift on a 1.08 V supply
+   At the ff process, 1.08 V and 27 C the 20 dB drift was 19.6 mV and the 26 dB drift 20.3 mV,
+   because the stack dropped 25.4 mV there. The pair's net gate current is the gate-channel part,
+   which grows with W times L, less the gate-drain overlap part, which grows with W alone and
+   shrinks on a low supply. A narrower pair (150u/1u) raised the gate current from 3.4 to 6.5 pA at
+   ff_1v32_85 and from 4.2 to 4.4 pA at the crossing, because it needs more gate-source voltage per
+   area, and a wider one (450u/1u) helped hot and cold but not at the crossing (3.9 pA). A shorter
+   pair carries less: l=0.7u gave 16.2 and 17.5 mV of drift in the two ranges, and l=0.5u 14.1 and
+   15.6 mV (scratch copies, schematic OTA). At 300u/0.5u the pair carries 2.3 pA at the crossing
+   and the stack drops 15.6 mV. A supply-following share in the stack's sink was not tried,
+   because it would grow on the fast process in the cold, where the stack's resistance holds the
+   26 dB THD.
+
+Supply rejection below 1 kHz
+   From 100 Hz to 20 kHz the rejection fell to 36.5, 37.2 and 29.3 dB at tt, ss and ff at 100 Hz.
+   Split by block supply pin at 100 Hz, the bias and buffer pins put 0.23 V/V on ``out`` at
+   tt_1v20_27, the feedback network's 0.13 and the OTA's 0.07, and 0.30, 0.26 and 0.11 at
+   ff_1v32_85. The largest path was the follower's current, which reached ``bufout`` through the
+   26 to 57 Hz ``pbias`` filter, and ``ref``'s single pole partly cancelled it. A second pole on
+   ``ref`` (a second 60u element, 10 pF on a middle node and 20 pF on ``ref``) lost that
+   cancellation and doubled the ripple at ``out`` at ff (0.16 to 0.32 V/V), and ngspice then found
+   the operating point only with ``ref`` near vss at tt and ss. A longer single element did the
+   same at ss. The ``pbias`` element three times longer alone gave 53.9, 44.3 and 37.0 dB, and with
+   30 pF on ``ref`` ff stayed near 37.8 dB whatever the balance plate. With 45 pF on ``ref`` and an
+   18.5u balance plate the lowest rejection is 48.3, 43.0 and 45.4 dB at tt, ss and ff in both
+   ranges (``signoff sim psr`` at each corner). It costs about 10,100 um2 of MIM, and the divider and
+   holds' noise at ff_1v32_85 rose to 18.6 uVrms while the channel's total fell from 94.0 to 90.6.
+
+Filter bypass and the shortest settle count
+   With 45 pF on ``ref`` the 0.2u bypass leaves ``ref`` 7.6 mV short of ``divref`` at release with
+   64 settle cycles at ss_1v08_m20. A 0.3u bypass brought that to 0.3 mV, but together with the 600u
+   ``pbias`` element the loop bench's operating point at ss_1v08_m20 then fell to ``ref`` near vss,
+   though each change alone converged. The bypass stays at 0.2u.
+
+Fast-settle margin in the 26 dB range
+   The fast-settle phase margin falls by 5 to 12 degrees in the 26 dB range (52.1 at ff_1v32_85 and
+   52.7 at ss_1v08_m20 against 57.2 and 64.3), because the idle unit on vss no longer bridges the
+   settle switch. The range switches' size does not move it (2u against 0.5u, under 0.1 degree).
+
+A range synchroniser racing the wake
+   The sequencer's first version passed ``gain_high`` through two flip-flops of its own. That
+   synchroniser raced the one on ``enable``: with ``enable`` rising 1 ns before a clock edge and
+   ``gain_high`` changing 1 ns after it, the enable flip-flops caught the request one edge earlier
+   and the wake took the previous range (bench cases ``range_up_across_edge`` and
+   ``range_down_across_edge``, 158 mismatches). On silicon two first-stage flip-flops can resolve
+   differently even for simultaneous edges. ``gain_high`` is static while enabled, so it is now
+   taken on the wake edge under the synchronised ``enable``, as ``settle_count`` is.
+
