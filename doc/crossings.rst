@@ -84,3 +84,38 @@ the cold. It reads 0.85% at ff_1v32_m20 and 0.79% at ff_1v32_85, against 0.38% a
 gain_high=0,1`` and ``signoff sim signoff/piewake.toml thd --corner ff_1v32_85 --at
 gain_high=0,1``). The stack sees the same output swing against half the capacitance there, so
 its resistance on the fast process in the cold is what holds THD, and it was left as it was.
+
+Drift over process, supply and temperature
+------------------------------------------
+
+``drift`` was run at each process corner with the supply at both ends of its range and at -20, 27
+and 85 C, in both ranges, 36 runs in all. The process corner brings its own passives (typical, wcs
+for ss and bcs for ff). The command for each process was ``signoff sim signoff/piewake.toml drift
+--corner C --at vdd=1.08,1.32 --at temp=-20,27,85 --at gain_high=0,1 --samples 0``, on the sources
+of the commit that added this section, with the OTA extracted.
+
+======= ====== ====================== ======================
+process supply 20 dB range (mV)       26 dB range (mV)
+                -20 C / 27 C / 85 C    -20 C / 27 C / 85 C
+======= ====== ====================== ======================
+tt      1.08 V 3.2 / 4.7 / 7.5        6.2 / 7.5 / 7.1
+tt      1.32 V 3.6 / 8.0 / 4.5        7.7 / 11.6 / 5.4
+ss      1.08 V 7.3 / 3.6 / 6.0        7.8 / 6.9 / 6.7
+ss      1.32 V 4.3 / 2.9 / 3.6        8.4 / 6.0 / 6.5
+ff      1.08 V 8.9 / 11.9 / 6.6       6.5 / 12.6 / 11.0
+ff      1.32 V 4.5 / 5.9 / 4.6        7.0 / 7.7 / 8.6
+======= ====== ====================== ======================
+
+The worst run of each range is the ff process at 1.08 V and 27 C. There, 11 mismatch samples of
+each range (``signoff sim signoff/piewake.toml drift --corner ff_1v32_85 --at vdd=1.08 --at
+temp=27 --at gain_high=0,1 --samples 11``, fixed seeds) gave:
+
+=========== ======================================================================= ==============
+range       samples 1 to 11 (mV)                                                    without mismatch
+=========== ======================================================================= ==============
+20 dB       11.2, 10.9, 11.4, 13.0, 12.3, 10.7, 11.6, 11.0, 11.8, 12.5, 11.6          11.9
+26 dB       11.7, 11.5, 11.8, 14.2, 12.9, 11.3, 12.3, 11.7, 12.3, 13.6, 12.9          12.6
+=========== ======================================================================= ==============
+
+Every sample is within the 20 mV of wake_drift and wake_drift_high. The highest, 14.2 mV, leaves
+5.8 mV of margin, against the 20.55 mV that one sample reached before the input pair was shortened.
