@@ -555,3 +555,122 @@ ss, tt and ff. The gain reads 20.19, 20.18 and 20.05 dB at tt, ss and ff, THD 0.
 and supply rejection 56.1, 55.1 and 52.5 dB. The model's gain is within 0.007 and 0.013 dB of the
 transistors at tt_1v20_27 and ss_1v08_m20. The hand-over case at ss_1v08_m20 leaves a 195 mV step
 at ``out`` and 1.69% THD after release, the listed case of R5.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's steps beyond the specification (the pseudo-resistors over the corners, a second gain
+range, more blocks drawn) were read against the specification and the landed circuits, with three
+short scratch runs of ``thd`` and ``loop`` with Cf split into two units. N1 and N2 are in the review
+of the landed channel above. The fixes below were made with the second gain range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - N3
+     - A second range leaves the stack's drop at ``out`` unchanged but doubles the pull from ``in``,
+       so the 26 dB range would have started from the 20 dB range's drift miss (23.6 mV at
+       tt_1v20_27 when the plan was reviewed) plus the doubled part from ``in``.
+     - high
+     - The 20 dB drift was closed first with the stack's bias and the lift at ``in``, and the
+       thinnest crossing (P2 below) before the range was built. The 26 dB drift reads 9.5, 7.8 and
+       8.6 mV at tt, ss and ff (``signoff sim drift --at gain_high=0,1`` at each corner, on the
+       range's sources).
+     - Rows wake_drift and wake_drift_high at every corner in CI, and the 36 crossing runs with
+       11 mismatch samples at the worst in the crossings document.
+   * - N4
+     - THD in the 26 dB range with Cf split into two 18.2u units, the idle one on vss, read 1.10%
+       at ff_1v32_85 on the older stack, against 1%, and the fast-settle margin fell to 52.1
+       degrees at ss and 50.0 at ff.
+     - medium
+     - The stack with its current bias reads 0.79% at ff_1v32_85 and 0.85% at the ff process with
+       1.32 V and -20 C for 10 mV peak in the 26 dB range (``signoff sim thd --at gain_high=1`` at
+       ff_1v32_85, and from ``crossings/fast_cold.toml`` at ff_1v32_m20), so the split Cf was built
+       and the fallback second Cin at ``bufout`` was not, because it would raise the 20 dB range's
+       noise gain from about 13.5 to 24. The fast-settle margin in the 26 dB range is 64.4, 52.7
+       and 52.1 degrees at tt, ss and ff (loop bench, both ranges). Idle plates go to vss.
+     - Rows thd_high and loop_stability (the worse of both ranges in audio and fast settle) at
+       every corner in CI.
+
+Review of the pseudo-resistors over the corners
+-----------------------------------------------
+
+The channel after its pseudo-resistors were held by their drop was run from a fresh clone, and its
+supply rejection was swept from 20 Hz to 2 MHz. The ids below belong to this review and are not
+those of the review of the supply filters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - P1
+     - The noise row's ``out_of_reach`` gave three sentences, and signoff reads each entry as the
+       path of a record file, so the row ended in an error instead of standing as out of reach.
+     - high
+     - The locked limits now name three record files, one for each attempt, each with what was
+       built, its runs and figures at the three corners and why it fell short. The third holds the
+       floor analysis. The project carries the locked copy.
+     - ``signoff run`` in CI prints the noise row as unmet and recorded as out of reach;
+       ``signoff lock`` passes.
+   * - P2
+     - At the ff process, 1.08 V and 27 C, wake_drift read 19.4 mV against 20, and one of 11
+       mismatch samples 20.55 mV, because the input pair's gate current there is about 1.4 times
+       that at 1.32 V and the stack dropped 24 mV.
+     - high
+     - The input pair went from 300u/1u to 300u/0.5u. Its net gate current is the gate-channel
+       part, which grows with W times L, less the drain-overlap part, which grows with W alone, so
+       the shorter pair carries 2.3 pA there instead of 4.2 pA and the stack drops 15.6 mV. A
+       narrower pair raised the gate current (design notes, Second gain range).
+     - Drift at 36 crossings of process, supply and temperature in both ranges, worst 11.9 mV
+       (20 dB) and 12.6 mV (26 dB), and 11 mismatch samples there, highest 13.0 and 14.2 mV
+       (crossings document).
+   * - P3
+     - The supply rejection row took 1 kHz alone. From 100 Hz to 20 kHz it fell to 36.5, 37.2 and
+       29.3 dB at tt, ss and ff at 100 Hz.
+     - medium
+     - The largest path at 100 Hz was the follower's current through the ``pbias`` filter, not
+       ``ref``. The ``pbias`` element is three times longer, ``ref`` sits on 45 pF instead of 30,
+       and the balance plate from vdd to ``ref`` is sized at 100 Hz. A second pole on ``ref`` lost
+       the cancellation between the two paths and left the operating point at ``ref`` near vss
+       (design notes, Second gain range). The lowest rejection from 100 Hz to 20 kHz is 48.3, 43.0
+       and 45.4 dB at tt, ss and ff in both ranges.
+     - Rows supply_rejection_band and supply_rejection_band_high at every corner in CI.
+
+Review of the drawing steps
+---------------------------
+
+The plan's drawing steps were read against the landed netlists, benches, faults and configurations.
+Q1, Q3 and Q4 belong to the drawing of the feedback network, the buffer and the bias, and stay
+with that work. Q2 reached the second gain range, because the model's Cf fault named the single
+Cf that the range split into units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Q2
+     - The model's Cf fault patched the single ``xcf`` of the feedback network, which no longer
+       exists once Cf is two units, so the patch stopped applying and the faults check would have
+       failed. Once the network is drawn, a fault that edits its schematic needs its GDS rebuilt.
+     - high
+     - The fault now gives the range unit the 25.8u square of the single Cf it replaced. The 20 dB
+       range's Cf grows by about 48%, and the model's gain at tt_1v20_27 falls to 16.75 dB
+       (``signoff sim model`` on a patched copy). The rebuild of the GDS comes with the drawn
+       network, which has no layout key yet.
+     - The faults check of ``signoff run`` in CI (model_gain_window at every corner).
