@@ -14,8 +14,9 @@ include flow/flow.mk
 include model/model.mk
 include doc/datasheet.mk
 
-# Every channel bench and the model at typical, without mismatch, which make mc runs. The wake
-# bench goes first because it is the longest.
+# Every channel bench and the model at typical, without mismatch, which make mc runs. Benches with
+# rows in the 26 dB range run once more with gain_high=1. The wake bench goes first because it is
+# the longest.
 TYPICAL_BENCHES := wake idle function gain thd noise psr loop slew adaptive startup drift offset band model
 
 tt: build

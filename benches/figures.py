@@ -129,6 +129,12 @@ def noise_uvrms(frequency, output_density, gain, low, high):
     return 1e6 * math.sqrt(float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(grid))))
 
 
+def noise_table_uvrms(path, low, high):
+    """Input-referred noise from a table of output density and gain, as the noise bench writes it."""
+    frequency, (density, gain) = read_table(path, 2)
+    return noise_uvrms(frequency, density, gain, low, high)
+
+
 def read_window(path):
     """Start time and a whole number of cycles from a window file."""
     words = Path(path).read_text().split()
@@ -188,9 +194,9 @@ def main(argv):
     elif kind == "noise":
         import noise_blocks
 
-        frequency, (density, gain) = read_table(folder / "noise.txt", 2)
-        total = noise_uvrms(frequency, density, gain, 20, 20e3)
+        total = noise_table_uvrms(folder / "noise.txt", 20, 20e3)
         print(f"vn_in_uvrms = {total:.6g}")
+        print(f"vn_in_high_uvrms = {noise_table_uvrms(folder / 'noise_high.txt', 20, 20e3):.6g}")
         groups, _ = noise_blocks.breakdown_file(folder / "noise_devices.raw", folder / "cells.spice", 20, 20e3)
         for name, value in groups.items():
             print(f"noise_{name}_uvrms = {value:.4g}")

@@ -1,4 +1,4 @@
-* Piewake distortion for a 20 mV peak input at 1 kHz
+* Piewake distortion at 1 kHz for a 20 mV peak input, 10 mV in the 26 dB range
 .include audio_channel.spice
 
 * 1.6 Pa gives 20 mV peak open circuit, halved to 10 mV in the 26 dB range

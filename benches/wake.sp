@@ -1,6 +1,7 @@
 * Piewake wake from enable through the sequencer, silent and with a 10 kHz tone
-* One sequencer wakes two channels side by side: one silent, one with a 10 mV tone applied
-* from enable. Icarus runs once in a process, so the two cases share the sequencer.
+* One sequencer wakes two channels side by side: one silent, one with a tone applied from
+* enable (10 mV peak, 5 mV in the 26 dB range). Icarus runs once in a process, so the two
+* cases share the sequencer.
 .include ../spice/piewake_channel.spice
 .include ../spice/wake_sequencer.spice
 .include mic.spice

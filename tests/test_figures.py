@@ -145,6 +145,33 @@ class Noise(unittest.TestCase):
         with self.assertRaises(ValueError):
             figures.noise_uvrms(frequency, frequency, frequency, 20, 20e3)
 
+    def write_table(self, path, gain):
+        frequency = np.logspace(math.log10(20), math.log10(20e3), 151)
+        path.write_text("".join(f"{f:.10e} 2e-6 {f:.10e} {gain}\n" for f in frequency))
+
+    def test_tables_of_both_ranges(self):
+        # 2 uV/rtHz at the output over gains of 10 and 20 give 0.2 and 0.1 uV/rtHz at the input
+        with tempfile.TemporaryDirectory() as folder:
+            low, high = Path(folder, "noise.txt"), Path(folder, "noise_high.txt")
+            self.write_table(low, 10.0)
+            self.write_table(high, 20.0)
+            self.assertAlmostEqual(figures.noise_table_uvrms(low, 20, 20e3), 0.2 * math.sqrt(20e3 - 20), delta=0.01)
+            self.assertAlmostEqual(figures.noise_table_uvrms(high, 20, 20e3), 0.1 * math.sqrt(20e3 - 20), delta=0.01)
+
+    def test_missing_or_garbled_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(ValueError):
+                figures.noise_table_uvrms(Path(folder, "noise_high.txt"), 20, 20e3)
+            garbled = Path(folder, "garbled.txt")
+            self.write_table(garbled, 10.0)
+            garbled.write_text(garbled.read_text().replace("2e-6", "nan", 1))
+            with self.assertRaises(ValueError):
+                figures.noise_table_uvrms(garbled, 20, 20e3)
+            one_column = Path(folder, "one_column.txt")
+            one_column.write_text("".join(f"{f} 2e-6\n" for f in range(20, 2000, 50)))
+            with self.assertRaises(ValueError):
+                figures.noise_table_uvrms(one_column, 20, 20e3)
+
 
 class Tables(unittest.TestCase):
     def test_missing_and_garbled_files_fail(self):
