@@ -57,6 +57,11 @@ xload_settle_high out_settle_high 0 cap_cmim w=81.6u l=81.6u
 .nodeset v(out_settle)={0.6*vdd} v(sum_settle)={0.6*vdd} v(ref_settle)={0.6*vdd}
 .nodeset v(out_audio_high)={0.6*vdd} v(sum_audio_high)={0.6*vdd} v(ref_audio_high)={0.6*vdd}
 .nodeset v(out_settle_high)={0.6*vdd} v(sum_settle_high)={0.6*vdd} v(ref_settle_high)={0.6*vdd}
+* With four channels in the deck, ss_1v08_m20 found one bias in its zero state without these
+.nodeset v(nbias_audio)=0.2 v(bufout_audio)={0.35*vdd}
+.nodeset v(nbias_settle)=0.2 v(bufout_settle)={0.35*vdd}
+.nodeset v(nbias_audio_high)=0.2 v(bufout_audio_high)={0.35*vdd}
+.nodeset v(nbias_settle_high)=0.2 v(bufout_settle_high)={0.35*vdd}
 
 .control
 op

@@ -25,19 +25,24 @@ XR3 praw pfoot vss rppd w=1u l=748u b=0
 
 * pbias filter
 * The diode current follows the supply, which put 0.065 V/V of ripple on the buffer's output.
-* pbias is held to vdd by 10 pF through a long element, so the source's gate-source voltage
+* pbias is held to vdd by 20 pF through a long element, so the source's gate-source voltage
 * stays put in the audio band. The element is an NMOS one replica drop below its gate, fed by a
 * 1/640 copy of the diode current, so its resistance tracks that current over the corners.
 * At l=200u the corner sat at 26 to 57 Hz, and at 100 Hz the buffer's output still carried
 * 0.022 V/V of supply at tt_1v20_27, which Cin/Cf multiplies by ten. That path set the
 * channel's supply rejection at 100 Hz (36.8 dB at tt, 30.9 at ff_1v32_85, scratch copies of the
 * psr bench). At l=600u the element drops 3.4 to 22 mV over the corners, which costs the
-* follower 1 to 3% of its current.
+* follower 1 to 3% of its current. With 10 pF the lowest rejection from 100 Hz to 20 kHz was
+* 39.1 dB with slow transistors and bcs passives, because the buffer's path and ref's path cancel
+* only in part and bcs passives move the buffer's. 20 pF takes the buffer's share down so the
+* cancellation matters less (psr bench at the locked and passives corners, scratch copies).
 XMfeed qgate praw pdeg vdd sg13_lv_pmos w=0.15u l=48u
 XMqrep qgate qgate praw vss sg13_lv_nmos w=2u l=1u
 XMfilter praw qgate pbias vss sg13_lv_nmos w=0.15u l=600u
 XCfilter1 pbias vdd cap_cmim w=58u l=58u
 XCfilter2 pbias vdd cap_cmim w=58u l=58u
+XCfilter3 pbias vdd cap_cmim w=58u l=58u
+XCfilter4 pbias vdd cap_cmim w=58u l=58u
 
 * filter bypass in fast settle, and in power-down so that pbias follows the clamp
 XMfsettle praw settle pbias vss sg13_lv_nmos w=0.15u l=0.13u

@@ -114,20 +114,22 @@ xpowerdown divtop en_n vdd vdd sg13_lv_pmos w=8u l=0.13u
 xtop divtop divref vss rppd w=1u l=184.8u b=0
 xbottom divref vss vss rppd w=1u l=279u b=0
 
-* ref filter, 0.4 to 2.2 Hz over the corners
+* ref filter, below 1.5 Hz over the corners
 * The amplifier gives ref its noise gain of 11.5, so an unfiltered divider put 6.3 V/V of supply
 * ripple on out. A single long element into 45 pF takes ref below the audio band. ref carries
-* only the input pair's gate current (0.5 pA at tt_1v20_27, 2.5 pA at ff with a 1.08 V supply
-* and 85 C), so the element drops 1.8 and 3.9 mV at those two (op of the channel).
+* only the input pair's gate current, so the element drops 2.6 mV at tt_1v20_27 and under 0.3 mV
+* at ss_1v08_m20 and ff_1v32_85 (op of the offset bench). At l=60u the lowest rejection from
+* 100 Hz to 20 kHz on ff with a 1.08 V supply was 40.7 dB, and at l=90u it is 46.5 dB (psr
+* bench, scratch copies).
 * A second element and a middle node would give a steeper filter, but ngspice then found the
-* operating point only with ref near vss at tt_1v20_27 and ss_1v08_m20. A longer element did
-* the same at ss_1v08_m20. More capacitance is the safe lever.
+* operating point only with ref near vss at tt_1v20_27 and ss_1v08_m20, and the ripple that
+* reached out at 100 Hz doubled at ff_1v32_85, because ref's path partly cancels the buffer's.
 * The element's gate sits one replica drop below divref on a core-derived current, so that its
 * resistance tracks the corners (4.5e9 at tt_1v20_27). Its saturation current stays 4 to 6
 * times above the gate current.
 xfreplica fgate fgate divref divref sg13_lv_pmos w=10u l=1u
 xfsink fgate nbias vss vss sg13_lv_nmos w=1u l=7u
-xfilter divref fgate ref ref sg13_lv_pmos w=0.15u l=60u
+xfilter divref fgate ref ref sg13_lv_pmos w=0.15u l=90u
 * fgate held at vss in power-down, where its replica and sink both sit at zero bias
 xpdfgate fgate en_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 

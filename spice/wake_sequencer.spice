@@ -26,8 +26,22 @@ Asequencer [d_clk d_rst_n d_enable d_gain_high d_count7 d_count6 d_count5 d_coun
 + [d_bias_en d_settle d_settle_n d_range d_range_n d_ready] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"] delay=1n
 
+* active-low lines at their reset level until the first clock edge
+* ngspice's Icarus interface passes only changes, so a reset held low from t=0 acts at the first
+* clock edge, and every output reads 0 until then. That put settle_n and range_n low at the
+* operating point, and at ss_1v08_m20 ngspice then found it only by its transient fallback. A
+* flip-flop that starts at 1 and clears on the first edge holds both lines high until the RTL's
+* reset takes over.
+Aboot_zero d_boot_zero boot_low
+.model boot_low d_pulldown
+Aboot d_boot_zero d_clk null null d_boot null boot_flop
+.model boot_flop d_dff ic=1 clk_delay=1n rise_delay=1n fall_delay=1n
+Asettle_n_boot [d_settle_n d_boot] d_settle_n_held boot_or
+Arange_n_boot [d_range_n d_boot] d_range_n_held boot_or
+.model boot_or d_or rise_delay=1n fall_delay=1n
+
 * output bridges
-Aoutputs [d_bias_en d_settle d_settle_n d_range d_range_n d_ready] [bias_en_drive settle_drive settle_n_drive range_drive range_n_drive ready_drive]
+Aoutputs [d_bias_en d_settle d_settle_n_held d_range d_range_n_held d_ready] [bias_en_drive settle_drive settle_n_drive range_drive range_n_drive ready_drive]
 + output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=2n t_fall=2n
 
