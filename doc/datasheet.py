@@ -41,16 +41,21 @@ CHANNEL_PINS = {
     "en": ("in", "from `bias_en`: high runs the bias and every block, low powers them down"),
     "settle": ("in", "fast-settle switch, closed while high"),
     "settle_n": ("in", "complement of `settle`"),
+    "range": ("in", "from the sequencer's `range`: high selects the 26 dB range"),
+    "range_n": ("in", "complement of `range`"),
 }
 
 SEQUENCER_PINS = {
     "clk": "hub clock, 1 MHz",
     "rst_n": "asynchronous reset, active low",
     "enable": "wake request, asynchronous to `clk`",
+    "gain_high": "1 selects the 26 dB range at the next wake, static while enabled",
     "settle_count": "fast-settle length in cycles, static while enabled",
     "bias_en": "to the channel's `en`",
     "settle": "to the channel's `settle`",
     "settle_n": "to the channel's `settle_n`",
+    "range": "to the channel's `range`, taken from `gain_high` at the wake",
+    "range_n": "to the channel's `range_n`",
     "ready": "audio is valid",
 }
 
@@ -294,23 +299,65 @@ def band_edges(run, corners):
     """
     if not (Path(run) / "spec" / "band").is_dir():
         return None
-    names = ("hp_hz", "lp_hz", "in_hp_hz", "stack_hp_hz", "in_rest_mv", "in_element_pa")
+    names = ("hp_hz", "lp_hz", "in_hp_hz", "stack_hp_hz", "in_rest_mv", "in_element_pa",
+             "hp_high_hz", "lp_high_hz", "stack_hp_high_hz")
     edges = {}
     for corner, folder in bench_folders(run, "band", corners).items():
         figures = {name: printed_figure(folder / "run.log", name) for name in names}
-        low, high = figures["hp_hz"], figures["lp_hz"]
-        if not 0 < low < 1e3 < high:
-            raise ValueError(f"{folder / 'run.log'}: the band edges {low:g} and {high:g} Hz do not enclose 1 kHz")
+        for low, high in (("hp_hz", "lp_hz"), ("hp_high_hz", "lp_high_hz")):
+            if not 0 < figures[low] < 1e3 < figures[high]:
+                raise ValueError(f"{folder / 'run.log'}: the band edges {figures[low]:g} and {figures[high]:g} Hz "
+                                 "do not enclose 1 kHz")
         edges[corner] = figures
     return edges
 
 
-def model_results(run, corners):
-    """params.json of the model bench at each corner."""
+# Rows of the 20 dB range beside those of the 26 dB range
+RANGE_ROWS = [
+    ("gain", "gain_high", "gain at 1 kHz"),
+    ("function", "function_high", "gain after a wake through the sequencer"),
+    ("thd", "thd_high", "THD at 1 kHz, 20 mV peak (20 dB) and 10 mV peak (26 dB)"),
+    ("wake_settle", "wake_settle_high", "output settling from 200 us after enable"),
+    ("wake_tone", "wake_tone_high", "10 kHz tone error from 200 us, 10 mV (20 dB) and 5 mV (26 dB)"),
+    ("wake_drift", "wake_drift_high", "output drift to 0.5 s"),
+    ("supply_rejection", "supply_rejection_high", "supply rejection at 1 kHz"),
+    ("supply_rejection_band", "supply_rejection_band_high", "lowest supply rejection, 100 Hz to 20 kHz"),
+    ("model_gain_window", "model_gain_window_high", "model's gain at 1 kHz"),
+]
+
+
+def range_rows(specs, figures, corners, pairs=RANGE_ROWS):
+    """One line a figure, its corner values in the 20 dB range, then in the 26 dB range, and its unit.
+    A row missing from the configuration fails; a corner that the run lacks is left blank."""
+    names = {spec["name"]: spec for spec in specs}
+    rows = []
+    for low, high, text in pairs:
+        for name in (low, high):
+            if name not in names:
+                raise ValueError(f"the configuration has no row {name}")
+        cells = [text]
+        for name in (low, high):
+            values = {figure.corner: figure.value for figure in figures
+                      if figure.row == name and figure.sample is None and figure.statistic is None}
+            cells += [number(values.get(corner)) for corner in corners]
+        rows.append(cells + [names[low].get("unit", "")])
+    return rows
+
+
+def noise_by_range(run, corners):
+    """Input-referred noise in both ranges at each corner, as the noise bench's script printed it."""
+    return {corner: (printed_figure(folder / "post.log", "vn_in_uvrms"),
+                     printed_figure(folder / "post.log", "vn_in_high_uvrms"))
+            for corner, folder in bench_folders(run, "noise", corners).items()}
+
+
+def model_results(run, corners, high=False):
+    """params.json of the model bench at each corner, in the 20 dB range or in the 26 dB one."""
     import blocks
 
+    places = [f"{corner}_gain_high_1.0" for corner in corners] if high else corners
     return {corner: blocks.read_params(folder / "params.json")
-            for corner, folder in bench_folders(run, "model", corners).items()}
+            for corner, folder in zip(corners, bench_folders(run, "model", places).values())}
 
 
 def noise_groups(folder):
@@ -387,14 +434,18 @@ def deck_parameter(path, name):
 # Plots
 
 def plot_gain(path, gains, model_gains, caption):
+    """Gain curves of each range at each corner; gains and model_gains map (range, corner) to a curve."""
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    for (corner, (frequency, gain)), colour in zip(gains.items(), ("C0", "C1", "C2")):
-        axes.semilogx(frequency, 20 * np.log10(gain), color=colour, label=f"{corner}, transistors")
-        if corner in model_gains:
-            axes.semilogx(frequency, model_gains[corner], color=colour, linestyle="--", label=f"{corner}, model")
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    colours = dict(zip(sorted({corner for _, corner in gains}), ("C0", "C1", "C2", "C3")))
+    for (label, corner), (frequency, gain) in gains.items():
+        axes.semilogx(frequency, 20 * np.log10(gain), color=colours[corner], label=f"{corner}, {label}")
+        if (label, corner) in model_gains:
+            axes.semilogx(frequency, model_gains[(label, corner)], color=colours[corner], linestyle="--",
+                          label=f"{corner}, {label}, model")
     axes.axhspan(19.5, 20.5, color="0.9", zorder=0)
+    axes.axhspan(25.5, 26.5, color="0.9", zorder=0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain from the open-circuit voltage (dB)")
     axes.grid(True, which="major", alpha=0.3)
@@ -649,10 +700,15 @@ def main(argv=None):
     gains, model_gains = {}, {}
     import figures as bench_figures
 
+    high_results = model_results(model_run, ran, high=True)
     for corner, folder in bench_folders(run, "noise", ran).items():
         frequency, (_, gain) = bench_figures.read_table(folder / "noise.txt", 2)
-        gains[corner] = (frequency, gain)
-        model_gains[corner] = model.db(model.channel_gain(frequency, params[corner]))
+        gains[("20 dB", corner)] = (frequency, gain)
+        model_gains[("20 dB", corner)] = model.db(model.channel_gain(frequency, params[corner]))
+        frequency, (_, gain) = bench_figures.read_table(folder / "noise_high.txt", 2)
+        gains[("26 dB", corner)] = (frequency, gain)
+        high = model.check_parameters(high_results[corner]["parameters"])
+        model_gains[("26 dB", corner)] = model.db(model.channel_gain(frequency, high))
     plot_gain(plots / "gain.png", gains, model_gains,
               f"Generated by make datasheet: noise bench's ac sweep and the model, {relative(run)}")
 
@@ -715,6 +771,7 @@ def main(argv=None):
         "corner_specs": corner_specs, "specs": specs, "figures": figures, "status": status,
         "model_figures": model_figures, "params": params, "transistors": transistors, "offsets": offsets,
         "noise_ranked": noise_ranked, "band": blocks_at_typical[0], "band_edges": band_edges(run, ran),
+        "ranges": range_rows(specs, figures, ran), "noise_ranges": noise_by_range(run, ran),
         "sources": lambda spec: row_source(spec, config["bench"], transistors),
     }
     (out / "datasheet.md").write_text(document(context, results_table) + "\n")
@@ -756,16 +813,18 @@ def document(context, table):
         "20 dB gain within 200 us of `enable`, so the hub can sleep between frames. A PMOS source follower "
         "buffers the microphone node, and an OTA with adaptive biasing amplifies it through a capacitive "
         "feedback network. A wake sequencer on the hub's 1 MHz clock starts the bias, holds the amplifier in a "
-        "fast-settle phase and then hands over to audio.",
+        "fast-settle phase and then hands over to audio. A second gain range of 26 dB, for quiet and distant "
+        "speech, is chosen at the wake with `gain_high`.",
         "",
         "```",
         " microphone       buffer                        feedback network",
-        " voc --||--+-- in [PMOS follower] --> bufout --||-- Cin --+-- sum --+--||-- Cf ------+",
+        " voc --||--+-- in [PMOS follower] --> bufout --||-- Cin --+-- sum --+--||-- Cf1 -----+",
+        "                                                          |         +--||-- Cf2 --[range]",
         "      5 pF |                                              |         +--[Rp stack]---+",
         "   [Rp gate] to vss                                       |         +--[settle TG]--+",
         "                                                          +-(-) OTA (+)-- ref       |",
         "                         bias --> nbias, pbias (filtered), rbias |  [rppd 0.6 vdd, filtered]",
-        "                                  sequencer --> bias_en, settle, settle_n          |",
+        "                         sequencer --> bias_en, settle, settle_n, range, range_n   |",
         "                                                          out <--------------------+--- 10 pF",
         "```",
         "",
@@ -774,6 +833,9 @@ def document(context, table):
         "corner, and the OTA's closed-loop pole with its load is the low-pass. The OTA's current subtractor adds "
         "A times the difference of its branch currents to the tail while a differential input is present, so "
         "the idle current stays low and the slew rate is there when it is needed.",
+        "",
+        "Cf is two units. The 20 dB range uses both, and the 26 dB range uses one, with the idle unit's plate "
+        "switched from `out` to `vss`, so `sum` keeps its capacitance and no switch touches `sum` or `in`.",
         "",
         "## Pins",
         "",
@@ -798,13 +860,15 @@ def document(context, table):
         "",
         f"The channel works from {min(supplies):g} to {max(supplies):g} V and from {min(temperatures):g} to "
         f"{max(temperatures):g} C. The analog blocks run from `vdd` and `vss`. The sequencer and the kit's buffer "
-        "cells that drive `en`, `settle` and `settle_n` run from a separate digital supply at the same voltage, "
+        "cells that drive `en`, `settle`, `settle_n`, `range` and `range_n` run from a separate digital supply at "
+        "the same voltage, "
         "so the analog supply current is the channel's alone. With `en` low every analog block is off.",
         "",
         "## Wake",
         "",
         f"The sequencer passes `enable` through two flip-flops, then raises `bias_en` and `settle` on the same "
-        f"edge. `settle` closes a transmission gate across Cf, so the OTA follows `ref` while Cin charges to the "
+        f"edge, and on that edge it takes `gain_high` as the range, which stays until the next wake. "
+        f"`settle` closes a transmission gate across Cf, so the OTA follows `ref` while Cin charges to the "
         f"buffer's level. After `settle_count` cycles `settle` falls and `ready` rises. The count is clamped to "
         f"{count_low} to {count_high} cycles and defaults to {default_count}. The lower end keeps the settle "
         f"phase longer than the 50 us that the bias may take to start, and the upper end leaves the output time "
@@ -832,6 +896,27 @@ def document(context, table):
     ]
     lines += table(context["specs"], figures, context["status"], context["model_figures"], typical,
                    context["sources"])
+    lines += [
+        "",
+        "## Gain ranges",
+        "",
+        f"The rows of the two ranges side by side, from the same run (`{run}`). The 26 dB range halves the THD "
+        "and tone inputs, because its output swing is the 20 dB range's at half the input.",
+        "",
+    ]
+    corners = context["ran"]
+    lines += markdown_table(["figure"] + [f"20 dB, {corner}" for corner in corners]
+                            + [f"26 dB, {corner}" for corner in corners] + ["unit"], context["ranges"])
+    noise = context["noise_ranges"]
+    lines += [
+        "",
+        "The input-referred noise (noise bench, 20 Hz to 20 kHz, an estimate) is the same in both ranges, "
+        "because `sum` keeps its capacitance:",
+        "",
+    ]
+    lines += markdown_table(["range"] + corners + ["unit"],
+                            [["20 dB"] + [f"{noise[corner][0]:.3g}" for corner in corners] + ["uVrms"],
+                             ["26 dB"] + [f"{noise[corner][1]:.3g}" for corner in corners] + ["uVrms"]])
     lines += [""] + band_lines(context["band_edges"], run)
     offsets = context["offsets"]
     lines += [
@@ -860,8 +945,8 @@ def document(context, table):
         "",
         f"![Gain against frequency](plots/gain.png)",
         "",
-        f"Gain from the open-circuit voltage to `out` at every corner, from the ac sweep of the noise bench "
-        f"({context['transistors']}) and from the model (`{run}`).",
+        f"Gain from the open-circuit voltage to `out` in both ranges at every corner, from the ac sweeps of the "
+        f"noise bench ({context['transistors']}) and from the model in each range (`{run}`).",
         "",
         f"![Input-referred noise](plots/noise.png)",
         "",
@@ -870,8 +955,8 @@ def document(context, table):
         "",
         f"![Wake](plots/wake.png)",
         "",
-        "The wake through the sequencer at the default count: the 10 kHz, 10 mV tone channel and the silent "
-        f"channel against its 1 ms level, with the 20 mV band (wake bench, `{run}`).",
+        "The wake through the sequencer at the default count in the 20 dB range: the 10 kHz, 10 mV tone channel "
+        f"and the silent channel against its 1 ms level, with the 20 mV band (wake bench, `{run}`).",
         "",
         f"![THD against input level](plots/thd.png)",
         "",
@@ -919,6 +1004,16 @@ def band_lines(edges, run):
         ["corner", "high-pass (Hz)", "`in` alone (Hz)", "stack alone (Hz)", "low-pass (kHz)"],
         [[corner, f"{band['hp_hz']:.3g}", f"{band['in_hp_hz']:.3g}", f"{band['stack_hp_hz']:.3g}",
           f"{band['lp_hz'] / 1e3:.3g}"] for corner, band in edges.items()])
+    lines += [
+        "",
+        "In the 26 dB range the stack works against one Cf unit, so its corner is about twice as high, and the "
+        "higher noise gain brings the low-pass down.",
+        "",
+    ]
+    lines += markdown_table(
+        ["corner", "high-pass, 26 dB (Hz)", "stack alone (Hz)", "low-pass, 26 dB (kHz)"],
+        [[corner, f"{band['hp_high_hz']:.3g}", f"{band['stack_hp_high_hz']:.3g}", f"{band['lp_high_hz'] / 1e3:.3g}"]
+         for corner, band in edges.items()])
     lines += [
         "",
         "Each pseudo-resistor carries a gate current, and for a node of capacitance C that carries Ig its corner "

@@ -41,6 +41,16 @@ class Values(unittest.TestCase):
                           ("gain_high", "ss_1v08_m20", {"gain_high": 1.0})])
         self.assertEqual(figures[2].sample, 2)
 
+    def test_ranges_side_by_side(self):
+        figures = datasheet.read_values(CASES / "values_ranges.csv")
+        specs = [{"name": "gain", "unit": "dB"}, {"name": "gain_high", "unit": "dB"}]
+        pairs = [("gain", "gain_high", "gain at 1 kHz")]
+        rows = datasheet.range_rows(specs, figures, ["tt_1v20_27", "ss_1v08_m20"], pairs)
+        # the ss figure of gain_high is a mismatch sample, so its cell stays blank
+        self.assertEqual(rows, [["gain at 1 kHz", "20.18", "", "26.02", "", "dB"]])
+        with self.assertRaises(ValueError):
+            datasheet.range_rows(specs[:1], figures, ["tt_1v20_27"], pairs)
+
     def test_least_typical_greatest_with_the_least_at_slow(self):
         summary = datasheet.summarise(self.figures, "gain", "tt_1v20_27")
         self.assertEqual((summary["least"], summary["typical"], summary["greatest"]), (19.9, 20.18, 20.3))
@@ -203,6 +213,15 @@ class Band(unittest.TestCase):
         lines = datasheet.band_lines(edges, "run")
         self.assertIn("| tt_1v20_27 | 22.5 | 14.3 | 15.7 | 195 |", lines)
         self.assertIn("| ss_1v08_m20 | 16.9 | 16.2 | 4.22 | 131 |", lines)
+
+    def test_edges_of_the_26_db_range(self):
+        edges = datasheet.band_edges(CASES / "band", ["tt_1v20_27", "ss_1v08_m20"])
+        self.assertEqual((edges["tt_1v20_27"]["hp_high_hz"], edges["tt_1v20_27"]["lp_high_hz"]), (36.2, 112000.0))
+        lines = datasheet.band_lines(edges, "run")
+        self.assertIn("| tt_1v20_27 | 36.2 | 32.8 | 112 |", lines)
+        self.assertIn("| ss_1v08_m20 | 15.2 | 13 | 73.7 |", lines)
+        with self.assertRaises(ValueError):
+            datasheet.band_edges(CASES / "band_high_inverted", ["tt_1v20_27"])
 
     def test_bound_at_the_gate_node(self):
         lines = datasheet.band_lines(datasheet.band_edges(CASES / "band", ["tt_1v20_27", "ss_1v08_m20"]), "run")
