@@ -18,33 +18,40 @@ with the OTA extracted:
   when the fast process below 85 C showed a THD and a drift problem (design notes, Pseudo-resistors
   over the corners).
 
-========================= ============ ================= ================= =============== ============
-row (bench)               limit        ss_rbcs_1v08_m20  ff_rwcs_1v32_85   ff_1v32_85 at   ff_1v32_m20
-                                                                           1.08 V
-========================= ============ ================= ================= =============== ============
-quiescent_current (idle)  120 uA       33.7              71.7              70.6            47.8
-power_down_current (idle) 2 uA         0.0033            0.548             0.485           0.078
-gain (gain)               19.5 to 20.5 20.17             20.05             19.99           20.19
-thd (thd)                 1 %          0.140             0.442             0.520           0.429
-supply_rejection (psr)    40 dB        52.1              54.5              50.7            48.5
-ota_slew (slew)           1.5 V/us     2.17              3.40              2.83            4.33
-loop_stability (loop)     45 deg       61.7              61.0              61.8            62.6
-adaptive_gain (adaptive)  0.9          0.799             0.829             0.756           0.892
-bias_startup (startup)    50 us        0.268             0.161             0.101           0.153
-wake_drift (drift)        20 mV        4.72              7.13              7.58            11.3
-wake_settle (wake)        20 mV                                            7.64            2.07
-wake_tone (wake)          1 %                                              0.204           0.085
-========================= ============ ================= ================= =============== ============
+Each range-dependent bench ran in both gain ranges. The figures below are from the sources of the
+commit that put ``pbias`` on 20 pF and the ``ref`` element at 90u, with ``signoff sim`` of each bench
+(``--at gain_high=0,1`` where the bench has a range, ``--samples 0``). Where a cell has two figures,
+the first is the 20 dB range and the second the 26 dB range.
 
-Every row held at all four crossings, and every powered-down bench solved its operating point
-there (``signoff sim`` of each bench, outside CI, on the sources of this table's commit with the
-OTA extracted). The subtractor gain A at the fast and cold crossing, 0.892, is the closest any
-figure comes to its limit there. The fast and hot crossing at 1.08 V first gave 1.03 V/us of
-falling slew on an earlier OTA, which led to shorter diode loads (see the design notes). Before the
-gate elements at ``in`` were narrowed and lifted at wake, the drift at ff_1v32_m20 was 32.4 mV, and
-the first version of the new stack bias gave 2.17% THD there.
+========================== ============ ================= ================= =============== ===============
+row (bench)                limit        ss_rbcs_1v08_m20  ff_rwcs_1v32_85   ff_1v32_85 at   ff_1v32_m20
+                                                                            1.08 V
+========================== ============ ================= ================= =============== ===============
+quiescent_current (idle)   120 uA       33.4              71.7              70.5            47.7
+power_down_current (idle)  2 uA         0.0032            0.558             0.493           0.078
+gain (gain)                19.5 to 20.5 20.07 / 26.06     19.94 / 25.92     19.88 / 25.81   20.08 / 26.12
+thd (thd)                  1 %          0.134 / 0.287     0.387 / 0.444     0.446 / 0.174   0.377 / 0.845
+supply_rejection (psr)     40 dB        66.0 / 66.0       50.9 / 50.9       73.3 / 73.3     65.3 / 65.4
+supply_rejection_band      40 dB        46.2 / 46.2       45.3 / 45.3       46.5 / 46.5     42.7 / 42.7
+ota_slew (slew)            1.5 V/us     2.12              3.39              2.84            4.33
+loop_stability (loop)      45 deg       49.9              58.3              57.4            60.7
+adaptive_gain (adaptive)   0.9          0.811             0.830             0.758           0.894
+bias_startup (startup)     50 us        0.269             0.162             0.101           0.153
+wake_drift (drift)         20 mV        5.96 / 8.68       7.38 / 12.4       13.7 / 15.8     5.14 / 6.90
+wake_settle (wake)         20 mV        4.58 / 8.94       5.36 / 9.13       5.88 / 9.80     2.00 / 4.10
+wake_tone (wake)           1 %          0.140 / 0.322     0.157 / 0.511     0.174 / 0.630   0.070 / 0.203
+========================== ============ ================= ================= =============== ===============
 
-The table above predates the second gain range and the shorter input pair.
+Every row held at all four crossings in both ranges, and no operating point needed ngspice's
+transient fallback. The gain windows of the 26 dB range are 25.5 to 26.5 dB. The loop figure is the
+worst of audio and fast settle in both ranges, always the 26 dB range in fast settle. At
+ss_rbcs_1v08_m20 and ff_rwcs_1v32_85 it comes from the loop deck that runs the two ranges one after
+the other. At the other two it comes from the earlier deck that held all four channels at once,
+which gives the same margins where both decks converge, at tt, ss and ff to 0.01 degree. The four-channel
+deck found one bias dead at ss_rbcs_1v08_m20, which is why it was replaced. The drift on the ff
+process at 1.08 V rose from 11.9 and 12.6 mV to 13.7 and 15.8 mV with the longer ``ref`` element,
+because ``ref`` now settles its larger drop after the release. The subtractor gain A at the fast and
+cold crossing, 0.894, is still the closest any figure comes to its limit there.
 
 Drift on the fast process with a 1.08 V supply
 ----------------------------------------------
@@ -63,8 +70,9 @@ at this crossing instead of 25.4 mV (operating points with the schematic OTA). H
 l=1u went the other way, 6.5 pA instead of 3.4 pA at ff_1v32_85, because the narrower pair needs
 more gate-source voltage.
 
-The drift there, and at the locked corners, now reads as follows. Each figure is the worst of the
-two ranges' runs of one command, and both ranges are given.
+With the shorter pair, and before the ``pbias`` and ``ref`` change that followed it, the drift there
+and at the locked corners read as follows. Both ranges come from one command. The section below
+gives the figures of the final sources.
 
 =========================== =================== =================== ===============================================================================
 crossing                    20 dB range (mV)    26 dB range (mV)    command
@@ -91,19 +99,19 @@ Drift over process, supply and temperature
 ``drift`` was run at each process corner with the supply at both ends of its range and at -20, 27
 and 85 C, in both ranges, 36 runs in all. The process corner brings its own passives (typical, wcs
 for ss and bcs for ff). The command for each process was ``signoff sim signoff/piewake.toml drift
---corner C --at vdd=1.08,1.32 --at temp=-20,27,85 --at gain_high=0,1 --samples 0``, on the sources
-of the commit that added this section, with the OTA extracted.
+--corner C --at vdd=1.08,1.32 --at temp=-20,27,85 --at gain_high=0,1 --samples 0``, on the same
+sources as the crossing table above.
 
 ======= ====== ====================== ======================
 process supply 20 dB range (mV)       26 dB range (mV)
                 -20 C / 27 C / 85 C    -20 C / 27 C / 85 C
 ======= ====== ====================== ======================
-tt      1.08 V 3.2 / 4.7 / 7.5        6.2 / 7.5 / 7.1
-tt      1.32 V 3.6 / 8.0 / 4.5        7.7 / 11.6 / 5.4
-ss      1.08 V 7.3 / 3.6 / 6.0        7.8 / 6.9 / 6.7
-ss      1.32 V 4.3 / 2.9 / 3.6        8.4 / 6.0 / 6.5
-ff      1.08 V 8.9 / 11.9 / 6.6       6.5 / 12.6 / 11.0
-ff      1.32 V 4.5 / 5.9 / 4.6        7.0 / 7.7 / 8.6
+tt      1.08 V 2.9 / 5.4 / 6.4        5.7 / 8.9 / 6.0
+tt      1.32 V 3.6 / 8.8 / 3.6        7.3 / 12.6 / 4.5
+ss      1.08 V 7.1 / 3.5 / 5.2        7.2 / 6.7 / 6.2
+ss      1.32 V 4.1 / 2.8 / 2.9        8.1 / 6.0 / 6.0
+ff      1.08 V 9.7 / 13.7 / 5.7       8.7 / 15.8 / 9.4
+ff      1.32 V 5.1 / 7.2 / 3.4        6.9 / 11.1 / 6.5
 ======= ====== ====================== ======================
 
 The worst run of each range is the ff process at 1.08 V and 27 C. There, 11 mismatch samples of
@@ -113,9 +121,13 @@ temp=27 --at gain_high=0,1 --samples 11``, fixed seeds) gave:
 =========== ======================================================================= ==============
 range       samples 1 to 11 (mV)                                                    without mismatch
 =========== ======================================================================= ==============
-20 dB       11.2, 10.9, 11.4, 13.0, 12.3, 10.7, 11.6, 11.0, 11.8, 12.5, 11.6          11.9
-26 dB       11.7, 11.5, 11.8, 14.2, 12.9, 11.3, 12.3, 11.7, 12.3, 13.6, 12.9          12.6
+20 dB       12.9, 12.9, 12.9, 13.9, 12.9, 13.6, 12.1, 12.7, 12.7, 13.3, 13.0          13.7
+26 dB       15.1, 15.2, 13.8, 16.1, 14.9, 15.4, 14.1, 14.7, 14.6, 15.7, 15.1          15.8
 =========== ======================================================================= ==============
 
-Every sample is within the 20 mV of wake_drift and wake_drift_high. The highest, 14.2 mV, leaves
-5.8 mV of margin, against the 20.55 mV that one sample reached before the input pair was shortened.
+Every sample is within the 20 mV of wake_drift and wake_drift_high. The highest, 16.1 mV, leaves
+3.9 mV of margin, against the 20.55 mV that one sample reached before the input pair was shortened.
+On the sources before the ``pbias`` and ``ref`` change the same runs gave 11.9 and 12.6 mV without
+mismatch and at most 13.0 and 14.2 mV over the samples. The longer ``ref`` element bought 5 to 7 dB
+of supply rejection at the passives crossings and on a 1.08 V supply for about 2 to 3 mV of drift
+here.
