@@ -674,3 +674,80 @@ Cf that the range split into units.
        (``signoff sim model`` on a patched copy). The rebuild of the GDS comes with the drawn
        network, which has no layout key yet.
      - The faults check of ``signoff run`` in CI (model_gain_window at every corner).
+
+Review of the second gain range
+-------------------------------
+
+The 26 dB range, its Cf units and switches, the sequencer's ``gain_high`` and the range rows were
+reviewed once by a reviewer who had no part in building them, on a copy of the sources after the
+input pair was shortened and before the ``pbias`` and ``ref`` change below. It ran the loop at the
+three corners in both ranges, the supply rejection at the passives crossings and on ff at 1.08 V,
+THD of the 26 dB range at ff_1v32_85 and ff_1v32_m20, the operating point of the wake deck at the
+three corners, and scratch decks for an ``enable`` glitch, the unit switches' leakage, a sleep
+between wakes and the shortest settle count. Three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - W1
+     - The lowest supply rejection from 100 Hz to 20 kHz read 39.1 dB in both ranges with slow
+       transistors and bcs passives (ss_rbcs_1v08_m20), at 100 Hz, and 40.8 dB on ff at 1.08 V.
+       The balance plate on ``ref`` had been sized on the locked corners alone, and bcs passives
+       let more supply through the ``pbias`` filter to ``bufout``.
+     - medium
+     - ``pbias`` sits on 20 pF instead of 10, which takes the buffer's share down so that the partial
+       cancellation of the buffer's path and ``ref``'s matters less, and the ``ref`` element is 90u
+       instead of 60u. The lowest band rejection over the locked corners, the passives crossings and
+       ff at 1.08 V went from 39.1 to 45.3 dB (scratch copies of the psr bench at six corners). It
+       costs about 10,000 um2 of MIM on ``pbias`` and 2 to 3 mV of drift on ff at 1.08 V, where
+       ``ref`` now settles a larger drop after the release (crossings document).
+     - Rows supply_rejection_band and supply_rejection_band_high at every corner in CI; the psr
+       bench at the four crossings in both ranges (crossings document).
+   * - W2
+     - The wake deck's operating point at ss_1v08_m20 was found only by ngspice's transient
+       fallback. ngspice's Icarus interface passes only changes, so a reset held low from t=0 acts
+       at the first clock edge, and until then every output of the sequencer reads 0. ``settle_n``
+       and ``range_n`` were then low with ``settle`` and ``range``, and ``cfplate`` floated. The
+       function and hand-over decks start the same way.
+     - medium
+     - The sequencer's wrapper holds ``settle_n`` and ``range_n`` high until the first clock edge,
+       with a digital flip-flop that starts at 1 and clears on that edge, so the channel sees the
+       RTL's reset levels from t=0. The operating point at ss_1v08_m20 then converges by gmin
+       stepping, and the shorter input pair was found to be what had made the old start fail there.
+       A hold of ``cfplate`` to vss in power-down alone did not help, and was not kept.
+     - ``signoff sim`` of an operating-point copy of the wake deck at the three corners, of
+       ``function`` at ss_1v08_m20 in both ranges, and of ``wake`` at ss_1v08_m20, with no
+       transient fallback; CI's ``signoff run`` notes any fallback.
+   * - W3
+     - The fast-settle phase margin of the 26 dB range is 52.7 degrees at ss_1v08_m20 and 52.1 at
+       ff_1v32_85, under the 55 degrees that the plan's fast-settle budget asked for (R8), because
+       the idle unit on vss no longer bridges the settle switch. It reads 49.9 degrees with slow
+       transistors and bcs passives. The locked row asks for 45.
+     - low
+     - None in the circuit, because the row holds at every corner and crossing and the range
+       switches' size does not move the margin. The budget line is the 20 dB range's, and the
+       datasheet gives the 26 dB range's margins as they are.
+     - Row loop_stability, the worst of both ranges in audio and fast settle, at every corner in
+       CI; the loop bench at the four crossings.
+
+The other cases held. An ``enable`` pulse of 300 ns across a clock edge gave ``bias_en``,
+``settle`` and ``range`` for exactly one cycle, and one of 3 us for three cycles, and both returned
+to 20 dB; the wake that followed settled within 7.72 mV with a tone error of 0.274% at ss_1v08_m20
+with ``gain_high`` set. In power-down after a wake the supply current at ff_1v32_85 is 0.562 uA
+against 0.558 uA from a cold start, in both ranges. At ff_1v32_85 the range switches leak 0.62 nA
+from ``out``, into ``cfplate`` in the 26 dB range, where ``xrange_ground`` holds it within 1 uV of
+vss. ``sum`` carries the same stack current in both ranges (2.65 pA at 1.08 V), and ``out`` moves by
+under 0.05 mV between them, so no leakage path reaches ``sum``. With 64 settle cycles at
+ss_1v08_m20 ``ref`` is 8.3 mV short of ``divref`` at release, and the drift with the release at
+69 us is 10.5 and 11.2 mV against 7.3 and 7.8 mV at 100 cycles, while ``wake`` settles within 3.50
+and 6.84 mV with tone errors of 0.114 and 0.259%. THD of the 26 dB range reads 0.785% at ff_1v32_85
+and 0.851% at ff_1v32_m20. Every bench with a 26 dB row voids a run whose ``out`` rests far from
+``ref`` in that range. ``gain_high`` toggled during fast settle and in audio at transistor level was
+not finished: the scratch run with the clock running for 2.4 ms was stopped after 29 minutes. The
+sequencer's own bench covers those changes on the RTL, with the range compared every half cycle.
