@@ -725,6 +725,14 @@ Supply rejection below 1 kHz
    18.5u balance plate the lowest rejection is 48.3, 43.0 and 45.4 dB at tt, ss and ff in both
    ranges (``signoff sim psr`` at each corner). It costs about 10,100 um2 of MIM, and the divider and
    holds' noise at ff_1v32_85 rose to 18.6 uVrms while the channel's total fell from 94.0 to 90.6.
+   That balance was set on the locked corners alone. With slow transistors and bcs passives the
+   lowest rejection was 39.1 dB, and on ff at 1.08 V 40.8 dB, because bcs passives let more supply
+   through the ``pbias`` filter and the two paths cancel only in part. ``pbias`` now sits on 20 pF
+   and the ``ref`` element is 90u, and over the locked corners, the passives crossings and ff at
+   1.08 V the lowest rejection is 45.3 dB. With 20 pF alone ff at 1.08 V stayed at 40.7 dB, and a
+   balance plate of 17u or 20u traded one corner against another (scratch copies of the psr bench
+   at six corners). The longer element costs 2 to 3 mV of drift on ff at 1.08 V, where ``ref``
+   settles its larger drop after the release.
 
 Filter bypass and the shortest settle count
    With 45 pF on ``ref`` the 0.2u bypass leaves ``ref`` 7.6 mV short of ``divref`` at release with
@@ -745,4 +753,21 @@ A range synchroniser racing the wake
    ``range_down_across_edge``, 158 mismatches). On silicon two first-stage flip-flops can resolve
    differently even for simultaneous edges. ``gain_high`` is static while enabled, so it is now
    taken on the wake edge under the synchronised ``enable``, as ``settle_count`` is.
+
+Sequencer outputs before the first clock edge
+   ngspice's Icarus interface passes only changes, so the sequencer's reset, held low from t=0,
+   acts at the first clock edge, and every output reads 0 until then. ``settle_n`` and ``range_n``
+   sat low with ``settle`` and ``range`` at the operating point of the wake and function decks, and
+   with the shorter input pair ngspice found that point at ss_1v08_m20 only by its transient
+   fallback. A hold of ``cfplate`` to vss in power-down did not help. The wrapper now holds both
+   active-low lines high until the first edge with a flip-flop that starts at 1, which is the level
+   the RTL's reset gives, and the operating point converges by gmin stepping at every corner.
+
+Four channels in one operating point
+   The loop deck first held four channels, audio and fast settle in each range. At ss_1v08_m20,
+   and with slow transistors and bcs passives, ngspice left one of them with its bias or its
+   ``pbias`` dead, and hints on ``nbias``, ``bufout`` and ``pbias`` fixed one corner and broke
+   another. The deck now holds two channels and runs the ranges one after the other with
+   ``alterparam`` and ``reset``, and its operating point converges at every corner and crossing with
+   the same margins.
 
