@@ -355,9 +355,19 @@ def model_results(run, corners, high=False):
     """params.json of the model bench at each corner, in the 20 dB range or in the 26 dB one."""
     import blocks
 
-    places = [f"{corner}_gain_high_1.0" for corner in corners] if high else corners
+    places = [range_place(run, "model", corner) for corner in corners] if high else corners
     return {corner: blocks.read_params(folder / "params.json")
             for corner, folder in zip(corners, bench_folders(run, "model", places).values())}
+
+
+def range_place(run, bench, corner):
+    """The folder name of a bench's run at a corner in the 26 dB range. signoff run writes
+    CORNER_gain_high_1 and signoff sim CORNER_gain_high_1.0; exactly one of them must be there."""
+    found = [name for name in (f"{corner}_gain_high_1", f"{corner}_gain_high_1.0")
+             if (Path(run) / "spec" / bench / name).is_dir()]
+    if len(found) != 1:
+        raise ValueError(f"the {bench} bench has {len(found)} runs in the 26 dB range at {corner} in {run}")
+    return found[0]
 
 
 def noise_groups(folder):

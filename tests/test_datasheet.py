@@ -229,6 +229,16 @@ class Band(unittest.TestCase):
         self.assertIn("| tt_1v20_27 | 4.75 | 9.09 | 14.3 | 0.13 |", lines)
         self.assertIn("| ss_1v08_m20 | 1.49 | 2.79 | 16.2 | 0.045 |", lines)
 
+    def test_place_of_the_26_db_range(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(ValueError):
+                datasheet.range_place(folder, "model", "tt_1v20_27")
+            (Path(folder) / "spec" / "model" / "tt_1v20_27_gain_high_1").mkdir(parents=True)
+            self.assertEqual(datasheet.range_place(folder, "model", "tt_1v20_27"), "tt_1v20_27_gain_high_1")
+            (Path(folder) / "spec" / "model" / "tt_1v20_27_gain_high_1.0").mkdir(parents=True)
+            with self.assertRaises(ValueError):
+                datasheet.range_place(folder, "model", "tt_1v20_27")
+
     def test_run_without_band_bench(self):
         with tempfile.TemporaryDirectory() as folder:
             self.assertIsNone(datasheet.band_edges(folder, ["tt_1v20_27"]))
