@@ -771,3 +771,13 @@ Four channels in one operating point
    ``alterparam`` and ``reset``, and its operating point converges at every corner and crossing with
    the same margins.
 
+Range switches bending the unit's current
+   With the transmission gate between ``out`` and the range unit at 0.5u, the model's bench stopped
+   at ss_1v08_m20 in the 20 dB range, in the CI run before this change: its stack curves left 0.41 pA
+   of the 3.45 pA of distortion current at ``sum`` unexplained. The rest sat in the 8th to 11th
+   harmonics and did not move with a tighter reltol or a smaller time step, so it was not numerical.
+   Where ``out`` passes from the gate's NMOS to its PMOS, the gate's resistance in series with the
+   unit bends the unit's current, and at ss_1v08_m20 the stack itself is linear enough for that to
+   show. At 2u the model fits at every corner in both ranges, the gain, THD, loop, drift and
+   supply rejection move by under 0.01 dB, 0.001%, 0.01 degree and 0.05 mV, and the leakage on
+   ``out`` is the OTA's to carry.
