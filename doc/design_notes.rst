@@ -778,6 +778,7 @@ Range switches bending the unit's current
    harmonics and did not move with a tighter reltol or a smaller time step, so it was not numerical.
    Where ``out`` passes from the gate's NMOS to its PMOS, the gate's resistance in series with the
    unit bends the unit's current, and at ss_1v08_m20 the stack itself is linear enough for that to
-   show. At 2u the model fits at every corner in both ranges, the gain, THD, loop, drift and
-   supply rejection move by under 0.01 dB, 0.001%, 0.01 degree and 0.05 mV, and the leakage on
-   ``out`` is the OTA's to carry.
+   show. At 2u the model fits at every corner in both ranges. The gain and the supply rejection
+   move by under 0.01 dB, THD by under 0.001%, the loop by under 0.01 degree and the drift by under
+   0.05 mV (``signoff sim`` at the three corners), and the switches' leakage on ``out`` is the OTA's
+   to carry.
