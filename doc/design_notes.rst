@@ -781,4 +781,8 @@ Range switches bending the unit's current
    show. At 2u the model fits at every corner in both ranges. The gain and the supply rejection
    move by under 0.01 dB, THD by under 0.001%, the loop by under 0.01 degree and the drift by under
    0.05 mV (``signoff sim`` at the three corners), and the switches' leakage on ``out`` is the OTA's
-   to carry.
+   to carry. In the CI run of the 2u switches, though, the wake deck's power-down operating point
+   at ss_1v08_m20 was found only by ngspice's transient fallback, in both ranges, and an op-only copy
+   of the deck showed that the NMOS's width decides it (2u falls back, 1u and 0.5u converge). The
+   switches are 1u, where the model's stack curves fit at ss_1v08_m20 in both ranges (scratch copies
+   of the model bench) and the op-only deck converges at the three corners.

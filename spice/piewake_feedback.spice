@@ -21,9 +21,10 @@ xcf_range sum cfplate cap_cmim w=18.53u l=18.53u
 * At 0.5u the gate's resistance in series with the unit bent the unit's current where out passes
 * from the NMOS to the PMOS, and at ss_1v08_m20 that left high harmonics of 0.3 pA beside the
 * stack's 3.5 pA of distortion, which the model's stack curves cannot hold (signoff run of the
-* model). At 2u the fast-settle margin moves by under 0.1 degree (loop bench, scratch copy).
-xrange_n out range_n cfplate vss sg13_lv_nmos w=2u l=0.13u
-xrange_p out range cfplate vdd sg13_lv_pmos w=2u l=0.13u
+* model). 1u clears it. At 2u the wake deck's power-down operating point at ss_1v08_m20 was found
+* only by ngspice's transient fallback (signoff run), and the margin moves by under 0.1 degree.
+xrange_n out range_n cfplate vss sg13_lv_nmos w=1u l=0.13u
+xrange_p out range cfplate vdd sg13_lv_pmos w=1u l=0.13u
 * plate to vss in the 26 dB range
 xrange_ground cfplate range vss vss sg13_lv_nmos w=0.5u l=0.13u
 
