@@ -1,4 +1,4 @@
-# Model at the three corners in both ranges, then its records
+# Model at the three corners, in both ranges through the rows' at, then its records
 MODEL_CORNERS := tt_1v20_27 ss_1v08_m20 ff_1v32_85
 MODEL_OFFSET_SAMPLES ?= 8
 
@@ -9,9 +9,5 @@ model: build
 		MODEL_OFFSET_SAMPLES=$(MODEL_OFFSET_SAMPLES) $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 \
 			--out build/model/$$corner > build/model/$$corner.txt 2>&1 || status=1; \
 		cat build/model/$$corner.txt; \
-		echo "$(SIGNOFF) sim $(CONFIG) model --corner $$corner --at gain_high=1 --samples 0 --out build/model/$${corner}_high"; \
-		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --at gain_high=1 --samples 0 \
-			--out build/model/$${corner}_high > build/model/$${corner}_high.txt 2>&1 || status=1; \
-		cat build/model/$${corner}_high.txt; \
 	done; \
 	python3 model/records.py build/model doc/model_records.md || status=1; exit $$status

@@ -23,7 +23,7 @@ def load(run, corners, high=False):
     found = {}
     for corner in corners:
         if high:
-            path = Path(run) / f"{corner}_high" / "spec" / "model" / f"{corner}_gain_high_1.0" / "params.json"
+            path = Path(run) / corner / "spec" / "model" / f"{corner}_gain_high_1" / "params.json"
         else:
             path = Path(run) / corner / "spec" / "model" / corner / "params.json"
         if not path.is_file():
