@@ -6,16 +6,18 @@ time from `enable` to a settled 20 dB gain, at most 200 us. It carries a 3 V mic
 (A low-power self-biased rail-to-rail preamplifier as a readout circuit for a capacitor-type
 microphone, sections 3.1 to 3.3) to this process, with sg13_lv devices only. Its own technique is an
 OTA with adaptive biasing: a current subtractor adds A times the difference of the branch currents
-to the tail while a differential input is present.
+to the tail while a differential input is present. A second gain range of 26 dB, for quiet and distant
+speech, is chosen at each wake with the sequencer's `gain_high` input.
 
 ```
  microphone       buffer                        feedback network
- voc --||--+-- in [PMOS follower] --> bufout --||-- Cin --+-- sum --+--||-- Cf ------+
+ voc --||--+-- in [PMOS follower] --> bufout --||-- Cin --+-- sum --+--||-- Cf1 -----+
+                                                          |         +--||-- Cf2 --[range]
       5 pF |                                              |         +--[Rp stack]---+
    [Rp gate] to vss                                       |         +--[settle TG]--+
                                                           +-(-) OTA (+)-- ref       |
                          bias --> nbias, pbias (filtered), rbias |  [rppd 0.6 vdd, filtered]
-                                  sequencer --> bias_en, settle, settle_n          |
+                         sequencer --> bias_en, settle, settle_n, range, range_n   |
                                                           out <--------------------+--- 10 pF
 ```
 
@@ -24,66 +26,94 @@ to the tail while a differential input is present.
 | piewake_bias | spice/piewake_bias.spice | beta multiplier with start-up, power-down, the pseudo-resistor replica and the buffer's filtered `pbias` |
 | piewake_buffer | spice/piewake_buffer.spice | PMOS source follower, bulk on source, gate held by a pseudo-resistor and lifted to its rest at wake |
 | piewake_ota | spice/piewake_ota.spice, layout/piewake_ota.py | symmetrical OTA with an NMOS pair and the adaptive-bias subtractor, drawn |
-| piewake_feedback | spice/piewake_feedback.spice | Cin, Cf, pseudo-resistor stack with its gate bias, fast-settle switch, rppd divider and the filter that holds `ref` below the audio band |
+| piewake_feedback | spice/piewake_feedback.spice | Cin, Cf in two units with the range switches, pseudo-resistor stack with its gate bias, fast-settle switch, rppd divider and the filter that holds `ref` below the audio band |
 | piewake_channel | spice/piewake_channel.spice | the four blocks joined, the top that benches include |
-| wake_sequencer | rtl/wake_sequencer.sv | synchroniser and settle counter on the 1 MHz hub clock |
+| wake_sequencer | rtl/wake_sequencer.sv | synchroniser, settle counter and range register on the 1 MHz hub clock |
 
 The OTA is drawn (`layout/piewake_ota.py`, described in `doc/layout.rst`), and every channel bench
 simulates its C-only extraction. The other three blocks are simulated from their schematics with
 estimated wire loads.
 
+## Gain ranges
+
+Cf is two units. The 20 dB range uses both, and the 26 dB range uses one, with the idle unit's
+bottom plate switched from `out` to `vss`, so `sum` keeps its capacitance and no switch touches
+`sum` or `in`. The sequencer takes `gain_high` on the clock edge that starts a wake, together with
+`settle_count`, and drives `range` and `range_n` (1 selects 26 dB) through the kit's buffer cells. A
+change of `gain_high` while awake waits for the next wake, so the range only moves inside a
+fast-settle phase, and power-down returns it to 20 dB. Every bench takes a deck parameter
+`gain_high`, and the rows of the 26 dB range set it with signoff's `at`, so `signoff sim` of a bench
+runs it in each range that its rows ask for.
+
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 1fcbb12, which runs `signoff run`
+The figures below come from `.ci/run` on a fresh clone of commit 1207cd0, which runs `signoff run`
 on `signoff/piewake.toml`, whole, at the three corners, with the OTA extracted. Later commits changed
-only documents and generated files. The OTA's own configuration, `signoff/piewake_ota.toml`, judges
-its DRC, LVS and slew on the extraction alone. The datasheet (`doc/datasheet.md`, written by
-`make datasheet` from that run) gives the same rows with their spread and plots. Every open item,
-with its reason, is in `signoff/pending`.
+only documents, generated files and the model's make target. The OTA's own configuration,
+`signoff/piewake_ota.toml`, judges its DRC, LVS and slew on the extraction alone. The datasheet
+(`doc/datasheet.md`, written by `make datasheet` from that run) gives the same rows with their
+spread and plots, and both gain ranges side by side. Every open item, with its reason, is in
+`signoff/pending`.
 
 | row | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | unit | limit | status |
 |---|---|---|---|---|---|---|
-| quiescent supply current | 42.8 | | | uA | at most 120 (typical) | met |
-| power-down current | 0.103 | 0.0033 | 0.548 | uA | at most 2 | met |
-| output settling, 200 us to 1 ms after enable | 0.83 | 3.72 | 5.77 | mV | at most 20 | met |
-| 10 kHz tone error from 200 us | 0.137 | 0.114 | 0.162 | % | at most 1 | met |
-| gain at 1 kHz | 20.19 | 20.18 | 20.05 | dB | 19.5 to 20.5 | met |
-| THD, 20 mV peak at 1 kHz | 0.029 | 0.166 | 0.562 | % | at most 1 | met |
-| input-referred noise, 20 Hz to 20 kHz (extracted OTA, an estimate) | 32.4 | 25.9 | 94.0 | uVrms | at most 15 | unmet, out of reach |
-| OTA slew into 10 pF, slower edge | 2.94 | 1.70 | 4.27 | V/us | at least 1.5 | met |
-| gain after a wake through the sequencer | 20.20 | 20.16 | 20.04 | dB | 19.5 to 20.5 | met |
-| phase margin, worse of audio and fast settle | 68.8 | 63.7 | 54.8 | deg | at least 45 | met |
-| subtractor gain A | 0.852 | 0.820 | 0.813 | | at most 0.9 | met |
+| quiescent supply current | 42.63 |  |  | uA | at most 120 (typical) | met |
+| power-down current | 0.102 | 0.00316 | 0.558 | uA | at most 2 | met |
+| output settling, 200 us to 1 ms after enable | 0.898 | 3.76 | 3.52 | mV | at most 20 | met |
+| 10 kHz tone error from 200 us | 0.136 | 0.118 | 0.13 | % | at most 1 | met |
+| gain at 1 kHz | 20.08 | 20.08 | 19.93 | dB | 19.5 to 20.5 | met |
+| THD, 20 mV peak at 1 kHz | 0.0354 | 0.156 | 0.495 | % | at most 1 | met |
+| input-referred noise, 20 Hz to 20 kHz (extracted OTA, an estimate) | 32.22 | 25.88 | 89.84 | uVrms | at most 15 | unmet, out of reach |
+| OTA slew into 10 pF, slower edge | 2.92 | 1.66 | 4.28 | V/us | at least 1.5 | met |
+| gain after a wake through the sequencer | 20.1 | 20.06 | 19.93 | dB | 19.5 to 20.5 | met |
+| phase margin, worst of audio and fast settle in both ranges | 64.38 | 52.72 | 52.12 | deg | at least 45 | met |
+| subtractor gain A | 0.849 | 0.83 | 0.815 |  | at most 0.9 | met |
 | bias start-up, worst of four cases | 0.201 | 0.288 | 0.145 | us | at most 50 | met |
-| supply rejection at 1 kHz, referred to the open-circuit voltage (own row) | 56.1 | 55.1 | 52.5 | dB | at least 40 | met |
-| output drift to 0.5 s (own row) | 7.3 | 5.5 | 5.6 | mV | at most 20 | met |
-| output offset from the divider's tap, 3 sigma of 30 samples (stretch) | 4.7 to 9.2 | | | mV | within 30 | met |
-| gain at 20 Hz relative to 1 kHz, from the open-circuit voltage (stretch) | -3.31 | -0.68 | -24.98 | dB | at least -3 | unmet at tt and ff |
-| low-pass corner, 3 dB below the gain at 1 kHz (stretch) | 194 | 130 | 353 | kHz | at most 60 | unmet |
-| model's gain at 1 kHz (model, own row) | 20.19 | 20.19 | 20.04 | dB | 19.5 to 20.5 | met |
-| model against transistors, gain at 1 kHz | 0.007 | 0.013 | 0.002 | dB | at most 0.3 | met |
-| THD, 20 mV peak, model (stretch) | 0.037 | 0.171 | 0.571 | % | at most 0.1 | met at tt only |
-| sequencer bench mismatches | 0 | | | | at most 0 | met |
-| unknown outputs after reset | 0 | | | | at most 0 | met |
-| sequencer routing violations (stock OpenROAD flow) | 0 | | | | at most 0 | met |
-| sequencer setup slack, slow and fast with 5% derate | 797.1 | | | ns | at least 0 | met |
-| sequencer hold slack, slow and fast with 5% derate | 0.136 | | | ns | at least 0 | met |
+| supply rejection at 1 kHz, referred to the open-circuit voltage (own row) | 56.16 | 51.94 | 68.17 | dB | at least 40 | met |
+| lowest supply rejection from 100 Hz to 20 kHz (own row) | 55.84 | 48.41 | 49.92 | dB | at least 40 | met |
+| output drift to 0.5 s (own row) | 6.97 | 7.11 | 3.43 | mV | at most 20 | met |
+| 26 dB range: gain at 1 kHz (own row) | 26.09 | 26.07 | 25.9 | dB | 25.5 to 26.5 | met |
+| 26 dB range: gain after a wake through the sequencer (own row) | 26.1 | 26.02 | 25.91 | dB | 25.5 to 26.5 | met |
+| 26 dB range: THD, 10 mV peak at 1 kHz (own row) | 0.174 | 0.309 | 0.785 | % | at most 1 | met |
+| 26 dB range: output settling from 200 us (own row) | 1.94 | 7.39 | 5.73 | mV | at most 20 | met |
+| 26 dB range: 5 mV, 10 kHz tone error from 200 us (own row) | 0.31 | 0.271 | 0.476 | % | at most 1 | met |
+| 26 dB range: output drift to 0.5 s (own row) | 10.67 | 7.22 | 6.49 | mV | at most 20 | met |
+| 26 dB range: supply rejection at 1 kHz (own row) | 56.15 | 51.94 | 68.16 | dB | at least 40 | met |
+| 26 dB range: lowest supply rejection, 100 Hz to 20 kHz (own row) | 55.84 | 48.4 | 49.93 | dB | at least 40 | met |
+| model's gain at 1 kHz (model, own row) | 20.08 | 20.09 | 19.93 | dB | 19.5 to 20.5 | met |
+| model against transistors, gain at 1 kHz | 0.00664 | 0.0133 | 0.00259 | dB | at most 0.3 | met |
+| 26 dB range: model's gain at 1 kHz (model, own row) | 26.1 | 26.1 | 25.9 | dB | 25.5 to 26.5 | met |
+| 26 dB range: model against transistors (own row) | 0.0113 | 0.0239 | 0.00339 | dB | at most 0.3 | met |
+| THD, 20 mV peak, model (stretch) | 0.0669 | 0.17 | 0.42 | % | at most 0.1 | unmet at ss, ff |
+| gain at 20 Hz relative to 1 kHz (stretch) | -3.34 | -0.776 | -24.17 | dB | at least -3 | unmet at tt, ff |
+| low-pass corner, 3 dB below the gain at 1 kHz (stretch) | 193.1 | 130 | 352.3 | kHz | at most 60 | unmet at tt, ss, ff |
+| sequencer bench mismatches | 0 |  |  |  | at most 0 | met |
+| unknown outputs after reset | 0 |  |  |  | at most 0 | met |
+| sequencer routing violations (stock OpenROAD flow) | 0 |  |  |  | at most 0 | met |
+| sequencer setup slack, slow and fast with 5% derate | 798.2 |  |  | ns | at least 0 | met |
+| sequencer hold slack, slow and fast with 5% derate | 0.134 |  |  | ns | at least 0 | met |
 
 Figures come from the transistors (the OTA extracted, the other blocks as schematics) except the
 rows marked model, which come from `model/piewake_model.py` fitted to block simulations at the same
 corner. A blank cell is a row stated at typical alone, or a flow figure that covers its own slow
-and fast corners. The model's supply rejection (56.0, 55.1 and 52.4 dB, model bench in the same
-run) follows the transistors' within 0.1 dB.
+and fast corners. The model's supply rejection at 1 kHz (56.3, 52.1 and 67.7 dB, model bench in the
+same run) follows the transistors' within 0.5 dB.
 
 The band bench of the same run puts the band edges, where the gain from the open-circuit voltage
 falls 3 dB below its value at 1 kHz, here:
 
 | edge | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | unit |
 |---|---|---|---|---|
-| high-pass, channel | 21.1 | 9.3 | 123 | Hz |
+| high-pass, channel, 20 dB | 21.3 | 9.7 | 126 | Hz |
 | high-pass of the gate node `in` alone | 11.5 | 6.1 | 104 | Hz |
-| high-pass of the feedback stack alone | 16.3 | 6.2 | 55.8 | Hz |
-| low-pass | 194 | 130 | 353 | kHz |
+| high-pass of the feedback stack alone, 20 dB | 16.2 | 6.6 | 56.8 | Hz |
+| low-pass, 20 dB | 193 | 130 | 352 | kHz |
+| high-pass, channel, 26 dB | 35.3 | 15.2 | 166 | Hz |
+| high-pass of the feedback stack alone, 26 dB | 31.9 | 13.0 | 112 | Hz |
+| low-pass, 26 dB | 112 | 73.7 | 222 | kHz |
+
+In the 26 dB range the stack works against one Cf unit, so its corner is about twice as high, and
+the higher noise gain brings the low-pass down.
 
 Each pseudo-resistor carries a gate current, and a node of capacitance C carrying Ig has its corner
 times its DC drop near Ig / (2 pi C). The drop becomes output drift after each wake, so the corner at
@@ -118,14 +148,14 @@ missed row not on that list points to a fault.
 | `make layout` | draws the OTA, measures LU.b and the wide-metal spacing (`layout/rules.py`), remakes the layout picture and runs `signoff run signoff/piewake_ota.toml` |
 | `make corners` | every channel bench at ss_1v08_m20 and ff_1v32_85, output under `build/corners/` |
 | `make mc` | the mismatch rows with 300 samples, output in `build/mc/mc.txt` |
-| `make wake CORNER=ss_1v08_m20` | the enable-to-audio transient at one corner |
+| `make wake CORNER=ss_1v08_m20` | the enable-to-audio transient at one corner, in both ranges |
 | `make wake-counts` | the wake at both ends of the settle count's range (64 and 176 cycles) |
 | `make handover CORNER=ss_1v08_m20` | a 20 mV tone at its peak when `settle` falls, a listed case |
 | `make overload CORNER=ss_1v08_m20` | a 100 mV tone for 5 ms, then silence: how far `ref` moves and how long `out` takes to return, a listed case |
 | `make rewake CORNER=ss_1v08_m20` | a silent wake after 500 us and after 200 ms of power-down, against a cold start, a listed case |
-| `make crossings` | the short benches and the wake at fast and hot with a 1.08 V supply, and at fast and cold (`crossings/fast_cold.toml`), with results in `doc/crossings.rst` |
+| `make crossings` | the short benches and the wake at fast and hot with a 1.08 V supply, and at fast and cold (`crossings/fast_cold.toml`), in both ranges, with results in `doc/crossings.rst` |
 | `make characterise` | the table of lone-device gate current and noise |
-| `make model` | the model at the three corners, with its records (THD against level, noise contributors, wake time against the settle count, offset samples) in `build/model/` and `doc/model_records.md` |
+| `make model` | the model at the three corners in both ranges, with its records (THD against level, noise contributors, wake time against the settle count, offset samples, and the 26 dB range's gain, THD, noise and supply rejection) in `build/model/` and `doc/model_records.md` |
 | `make flow` | the sequencer through the stock OpenROAD flow (`flow/`), with its cell count and run time |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` and the model |
 
