@@ -43,7 +43,10 @@ wake_tone (wake)           1 %          0.140 / 0.322     0.157 / 0.511     0.17
 ========================== ============ ================= ================= =============== ===============
 
 Every row held at all four crossings in both ranges, and no operating point needed ngspice's
-transient fallback. The gain windows of the 26 dB range are 25.5 to 26.5 dB. The loop figure is the
+transient fallback. The range switches were then 0.5u. They are 1u since, which moved the locked
+corners' gain, THD, loop, drift and supply rejection by under 0.01 dB, 0.001%, 0.01 degree, 0.05 mV
+and 0.01 dB (``signoff sim`` at the three corners with 2u switches, and the CI run of the 1u ones);
+the crossings were not run again on the 1u switches. The gain windows of the 26 dB range are 25.5 to 26.5 dB. The loop figure is the
 worst of audio and fast settle in both ranges, always the 26 dB range in fast settle. At
 ss_rbcs_1v08_m20 and ff_rwcs_1v32_85 it comes from the loop deck that runs the two ranges one after
 the other. At the other two it comes from the earlier deck that held all four channels at once,
