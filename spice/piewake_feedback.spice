@@ -158,8 +158,9 @@ xpowerdown_ref ref en_n divref vss sg13_lv_nmos w=0.15u l=0.13u
 * the buffer's supply ripple also has to be met. As the lowest rejection from 100 Hz to 20 kHz,
 * 17u, 18.5u and 20u gave 41.9, 45.5 and 51.1 dB at ff_1v32_85 but 42.9, 43.0 and 42.4 dB at
 * ss_1v08_m20 with 10 pF on pbias and a 60u ref element. With 20 pF and 90u, 18.5u gives at least
-* 45.3 dB over the locked corners, the passives crossings and ff at 1.08 V, where 17u and 19.5u
-* each left one of them near 39 or 43 dB (scratch copies of the psr bench).
+* 45.3 dB over the locked corners, the passives crossings and ff at 1.08 V. 19.5u left
+* ff_rwcs_1v32_85 at 43.1 dB, and 17u with the 60u element left ff at 1.08 V at 39.1 dB
+* (scratch copies of the psr bench).
 xbalance vdd ref cap_cmim w=18.5u l=18.5u
 
 * 45 pF on ref
