@@ -2,8 +2,10 @@
 // It passes enable through two flip-flops, then raises bias_en and settle on the same edge and
 // holds settle for settle_count cycles, clamped to 64 to 176. That edge also takes gain_high
 // as the range and the clamped count, so a change of either while awake waits for the next
-// wake. settle then falls and ready rises, and a low enable or a reset returns every output
-// to idle (settle_n high, 20 dB range).
+// wake. average rises 16 cycles into the fast-settle phase and falls one cycle after settle,
+// so that Cin's plate is on its averaging element for the rest of the phase and is joined to
+// the buffer again only after the switch across Cf has opened. settle then falls and ready
+// rises, and a low enable or a reset returns every output to idle (settle_n high, 20 dB range).
 
 `timescale 1us/1ns
 
@@ -18,11 +20,13 @@ module wake_sequencer (
     output logic       settle_n,
     output logic       range,
     output logic       range_n,
-    output logic       ready
+    output logic       ready,
+    output logic       average
 );
 
     localparam logic [7:0] COUNT_MIN = 8'd64;
     localparam logic [7:0] COUNT_MAX = 8'd176;
+    localparam logic [7:0] AVERAGE_START = 8'd16;
 
     logic       enable_meta;
     logic       enable_sync;
@@ -66,6 +70,7 @@ module wake_sequencer (
             range         <= 1'b0;
             range_n       <= 1'b1;
             ready         <= 1'b0;
+            average       <= 1'b0;
             cycle         <= 8'd0;
             settle_length <= COUNT_MIN;
         end else if (!enable_sync) begin
@@ -75,6 +80,7 @@ module wake_sequencer (
             range    <= 1'b0;
             range_n  <= 1'b1;
             ready    <= 1'b0;
+            average  <= 1'b0;
             cycle    <= 8'd0;
         end else if (!bias_en) begin
             bias_en       <= 1'b1;
@@ -92,6 +98,10 @@ module wake_sequencer (
             end else begin
                 cycle <= cycle + 8'd1;
             end
+            if (cycle == AVERAGE_START)
+                average <= 1'b1;
+        end else if (average) begin
+            average <= 1'b0;
         end
     end
 

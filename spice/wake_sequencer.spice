@@ -1,5 +1,5 @@
 * Wake sequencer RTL in ngspice, run by d_cosim on Icarus
-.subckt wake_sequencer_cosim vdd_dig vss clk rst_n enable gain_high bias_en settle settle_n range range_n ready params: settle_count=100
+.subckt wake_sequencer_cosim vdd_dig vss clk rst_n enable gain_high bias_en settle settle_n range range_n ready average params: settle_count=100
 
 * settle_count bits
 Vcount7 count7 vss {vdd*(floor(settle_count/128) - 2*floor(settle_count/256))}
@@ -23,7 +23,7 @@ Ainputs [%vd clk vss %vd rst_n vss %vd enable vss %vd gain_high vss
 * Inputs and outputs each go in port order, settle_count MSB first, because ivlng maps ports
 * in declaration order and vectors big-endian.
 Asequencer [d_clk d_rst_n d_enable d_gain_high d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
-+ [d_bias_en d_settle d_settle_n d_range d_range_n d_ready] sequencer_rtl
++ [d_bias_en d_settle d_settle_n d_range d_range_n d_ready d_average] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"] delay=1n
 
 * active-low lines at their reset level until the first clock edge
@@ -41,7 +41,8 @@ Arange_n_boot [d_range_n d_boot] d_range_n_held boot_or
 .model boot_or d_or rise_delay=1n fall_delay=1n
 
 * output bridges
-Aoutputs [d_bias_en d_settle d_settle_n_held d_range d_range_n_held d_ready] [bias_en_drive settle_drive settle_n_drive range_drive range_n_drive ready_drive]
+Aoutputs [d_bias_en d_settle d_settle_n_held d_range d_range_n_held d_ready d_average]
++ [bias_en_drive settle_drive settle_n_drive range_drive range_n_drive ready_drive average_drive]
 + output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=2n t_fall=2n
 
@@ -52,5 +53,6 @@ Xsettle_n settle_n settle_n_drive vdd_dig vss sg13g2_buf_1
 Xrange range range_drive vdd_dig vss sg13g2_buf_1
 Xrange_n range_n range_n_drive vdd_dig vss sg13g2_buf_1
 Xready ready ready_drive vdd_dig vss sg13g2_buf_1
+Xaverage average average_drive vdd_dig vss sg13g2_buf_1
 
 .ends

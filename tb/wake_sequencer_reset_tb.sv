@@ -13,12 +13,12 @@ module wake_sequencer_reset_tb;
     logic       gain_high = 1'b0;
     logic [7:0] settle_count = 8'd100;
 
-    logic bias_en, settle, settle_n, range, range_n, ready;
+    logic bias_en, settle, settle_n, range, range_n, ready, average;
 
     wake_sequencer dut (
         .clk(clk), .rst_n(rst_n), .enable(enable), .gain_high(gain_high),
         .settle_count(settle_count), .bias_en(bias_en), .settle(settle), .settle_n(settle_n),
-        .range(range), .range_n(range_n), .ready(ready)
+        .range(range), .range_n(range_n), .ready(ready), .average(average)
     );
 
     always #(PERIOD / 2) if (clock_running) clk = ~clk;
@@ -30,10 +30,10 @@ module wake_sequencer_reset_tb;
     logic   armed = 1'b0;
 
     task automatic check(input string where);
-        logic [5:0] outputs;
-        outputs = {bias_en, settle, settle_n, range, range_n, ready};
+        logic [6:0] outputs;
+        outputs = {bias_en, settle, settle_n, range, range_n, ready, average};
         samples = samples + 1;
-        for (int i = 0; i < 6; i++) begin
+        for (int i = 0; i < 7; i++) begin
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                 unknown_outputs = unknown_outputs + 1;
                 if (unknown_outputs <= 8)

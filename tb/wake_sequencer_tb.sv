@@ -12,12 +12,12 @@ module wake_sequencer_tb;
     logic       gain_high = 1'b0;
     logic [7:0] settle_count = 8'd100;
 
-    logic bias_en, settle, settle_n, range, range_n, ready;
+    logic bias_en, settle, settle_n, range, range_n, ready, average;
 
     wake_sequencer dut (
         .clk(clk), .rst_n(rst_n), .enable(enable), .gain_high(gain_high),
         .settle_count(settle_count), .bias_en(bias_en), .settle(settle), .settle_n(settle_n),
-        .range(range), .range_n(range_n), .ready(ready)
+        .range(range), .range_n(range_n), .ready(ready), .average(average)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -33,7 +33,8 @@ module wake_sequencer_tb;
     // Reference model
     // cycles counts the edges since the twice-sampled enable was first seen high.
     // bias_en follows from cycle 1, settle covers cycles 1 to the clamped count,
-    // and ready follows from the cycle after that. The edge that starts cycle 1
+    // and ready follows from the cycle after that. average covers cycle 17 to the
+    // cycle after the last of settle. The edge that starts cycle 1
     // takes gain_high and the count for the whole wake, and the range is 20 dB
     // whenever bias_en is low.
     logic   model_meta, model_sync, model_range;
@@ -64,6 +65,7 @@ module wake_sequencer_tb;
     wire model_settle_n = !model_settle;
     wire model_ready    = model_cycles > model_length;
     wire model_range_n  = !model_range;
+    wire model_average  = model_cycles >= 17 && model_cycles <= model_length + 1;
 
     // Comparison
     // Outputs are compared in the middle of every clock period and just after
@@ -75,16 +77,16 @@ module wake_sequencer_tb;
 
     task automatic compare(input string where);
         samples = samples + 1;
-        if ({bias_en, settle, settle_n, range, range_n, ready} !==
+        if ({bias_en, settle, settle_n, range, range_n, ready, average} !==
             {model_bias_en, model_settle, model_settle_n, model_range, model_range_n,
-             model_ready}) begin
+             model_ready, model_average}) begin
             failures = failures + 1;
             case_failures = case_failures + 1;
             if (case_failures <= 3)
-                $display("  mismatch in %s at %0t (%s): dut %b%b%b%b%b%b model %b%b%b%b%b%b",
+                $display("  mismatch in %s at %0t (%s): dut %b%b%b%b%b%b%b model %b%b%b%b%b%b%b",
                          case_name, $time, where, bias_en, settle, settle_n, range, range_n,
-                         ready, model_bias_en, model_settle, model_settle_n, model_range,
-                         model_range_n, model_ready);
+                         ready, average, model_bias_en, model_settle, model_settle_n,
+                         model_range, model_range_n, model_ready, model_average);
         end
     endtask
 
@@ -103,7 +105,10 @@ module wake_sequencer_tb;
     // the clamped count, bias_en rises on the third clock edge after enable, each
     // wake runs in the range that the case sets, and the range moves only on an
     // edge that raises settle or drops bias_en, never with ready high after it.
+    // average falls exactly one edge after settle in a complete wake, so the plate
+    // switch never closes while the switch across Cf is still closed.
     integer settle_cycles = 0;
+    integer average_cycles = 0;
     integer enable_edges = -1;
     integer bias_latency = -1;
     integer timeline_errors = 0;
@@ -118,6 +123,13 @@ module wake_sequencer_tb;
         #1;
         if (settle)
             settle_cycles = settle_cycles + 1;
+        if (average)
+            average_cycles = average_cycles + 1;
+        if (!average && was_settle && !settle && bias_en && ready) begin
+            timeline_errors = timeline_errors + 1;
+            if (timeline_errors <= 3)
+                $display("  %s: average fell with settle at %0t", case_name, $time);
+        end
         if (settle && !was_settle)
             wake_ranges = {wake_ranges, range ? "1" : "0"};
         if ({range, range_n} !== {was_range, was_range_n} && (ready !== 1'b0
@@ -148,6 +160,7 @@ module wake_sequencer_tb;
         case_name = name;
         case_failures = 0;
         settle_cycles = 0;
+        average_cycles = 0;
         enable_edges = -1;
         bias_latency = -1;
         timeline_errors = 0;
@@ -155,7 +168,14 @@ module wake_sequencer_tb;
     endtask
 
     // expected_ranges lists the range of every wake in the case, 1 for 26 dB.
-    task automatic end_case(input integer expected_settle, input string expected_ranges);
+    task automatic end_case(input integer expected_settle, input string expected_ranges,
+                            input integer expected_average = -1);
+        if (expected_average >= 0 && average_cycles != expected_average) begin
+            failures = failures + 1;
+            case_failures = case_failures + 1;
+            $display("  %s: average held %0d cycles, expected %0d", case_name,
+                     average_cycles, expected_average);
+        end
         if (timeline_errors > 0) begin
             failures = failures + timeline_errors;
             case_failures = case_failures + timeline_errors;
@@ -220,7 +240,7 @@ module wake_sequencer_tb;
         at_phase(offset);
         enable = 1'b0;
         cycles(8);
-        end_case(clamped(count), high ? "1" : "0");
+        end_case(clamped(count), high ? "1" : "0", clamped(count) - 15);
     endtask
 
     // Enable withdrawn during the settle phase, then a complete wake
