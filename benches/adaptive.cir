@@ -8,9 +8,9 @@ rsupply supply vdd 1
 vdigital vdd_dig 0 {vdd}
 
 * real bias and feedback network, audio configuration
-xcontrols vdd_dig 0 en settle settle_n range range_n static_controls settling=0
+xcontrols vdd_dig 0 en settle settle_n range range_n average static_controls settling=0
 xbias vdd 0 en settle pbias nbias rbias piewake_bias
-xfeedback vdd 0 bufout sum out ref settle settle_n en rbias nbias range range_n piewake_feedback
+xfeedback vdd 0 bufout sum out ref settle settle_n en rbias nbias range range_n average piewake_feedback
 * inp from the divider level through the divider's 29 kohm
 * The pair switches fully only in fast settle, where the bypass holds ref on the divider. Left on
 * the ref filter alone, the fully switched pair drew nA from ref and pulled it 0.15 V down within

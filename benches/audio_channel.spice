@@ -10,8 +10,8 @@ rsupply supply vdd 1
 vdigital vdd_dig 0 {vdd}
 
 xmic pressure voc in 0 mic_mems
-xcontrols vdd_dig 0 en settle settle_n range range_n static_controls settling=0 high={gain_high}
-xchannel vdd 0 in out ref en settle settle_n range range_n piewake_channel
+xcontrols vdd_dig 0 en settle settle_n range range_n average static_controls settling=0 high={gain_high}
+xchannel vdd 0 in out ref en settle settle_n range range_n average piewake_channel
 xload out 0 cap_cmim w=81.6u l=81.6u
 
 * The loop's operating point can fall into a latched solution without a hint.

@@ -12,10 +12,10 @@ vdigital vdd_dig 0 {vdd}
 vpressure pressure 0 0
 .param gain_high=0
 
-xcontrols vdd_dig 0 en settle settle_n range range_n timed_controls enable_time=5u settle_end=105u high={gain_high}
+xcontrols vdd_dig 0 en settle settle_n range range_n average timed_controls enable_time=5u settle_end=105u high={gain_high}
 
 xmic pressure voc in 0 mic_mems
-xchannel vdd 0 in out ref en settle settle_n range range_n piewake_channel
+xchannel vdd 0 in out ref en settle settle_n range range_n average piewake_channel
 xload out 0 cap_cmim w=81.6u l=81.6u
 
 .control

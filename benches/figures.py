@@ -53,12 +53,10 @@ def gain_db(times, output, source, frequency, start, cycles):
     return 20 * math.log10(harmonic(times, output, frequency, start, cycles) / harmonic(times, source, frequency, start, cycles))
 
 
-def tone_fit(times, values, frequency, start, cycles, harmonics=1, degree=3, points_per_cycle=400):
-    """Peak amplitudes of harmonics 1 to harmonics, and the baseline at start, over whole cycles from start.
-
-    The tone and a polynomial baseline are fitted together by least squares, so a decay or drift under
-    the tone (the level stored on Cin at hand-over, the drift after wake) stays out of the amplitudes.
-    """
+def tone_and_baseline(times, values, frequency, start, cycles, harmonics=1, degree=3, points_per_cycle=400):
+    """Least-squares fit of harmonics 1 to harmonics of a tone together with a Legendre baseline of
+    the given degree, over whole cycles from start. Returns the baseline's coefficients, with the
+    window mapped onto -1 to 1, and the peak amplitude of each harmonic."""
     points = cycles * points_per_cycle
     samples = on_grid(times, values, start, start + cycles / frequency, points)
     phase = 2 * math.pi * cycles * np.arange(points) / points
@@ -72,8 +70,18 @@ def tone_fit(times, values, frequency, start, cycles, harmonics=1, degree=3, poi
         raise ValueError("the tone and the baseline cannot be told apart in this window")
     tones = coefficients[degree + 1:]
     amplitudes = [math.hypot(tones[2 * k], tones[2 * k + 1]) for k in range(harmonics)]
-    baseline = float(np.polynomial.legendre.legval(-1.0, coefficients[:degree + 1]))
-    return amplitudes, baseline
+    return coefficients[:degree + 1], amplitudes
+
+
+def tone_fit(times, values, frequency, start, cycles, harmonics=1, degree=3, points_per_cycle=400):
+    """Peak amplitudes of harmonics 1 to harmonics, and the baseline at start, over whole cycles from start.
+
+    The tone and a polynomial baseline are fitted together by least squares, so a decay or drift under
+    the tone (the level stored on Cin at hand-over, the drift after wake) stays out of the amplitudes.
+    """
+    baseline, amplitudes = tone_and_baseline(times, values, frequency, start, cycles, harmonics, degree,
+                                             points_per_cycle)
+    return amplitudes, float(np.polynomial.legendre.legval(-1.0, baseline))
 
 
 def fitted_gain_db(times, output, source, frequency, start, cycles):
@@ -99,8 +107,8 @@ def settle_mv(times, values, start, final):
     return 1000 * float(np.max(np.abs(window - level))), float(level)
 
 
-def tone_error_pct(times, values, frequency, start, final):
-    """Worst distance of each whole cycle's peak-to-peak, from start, against the last cycle's, in percent."""
+def cycle_spans(times, values, frequency, start, final):
+    """Peak-to-peak of each whole cycle from start to final."""
     period = 1 / frequency
     count = int(math.floor((final - start) / period + 1e-9))
     if count < 2:
@@ -111,10 +119,44 @@ def tone_error_pct(times, values, frequency, start, final):
         inside = (times >= start + k * period) & (times < start + (k + 1) * period)
         cycle = np.concatenate([cycle, values[inside]])
         spans.append(float(np.max(cycle) - np.min(cycle)))
-    steady = spans[-1]
-    if steady <= 0:
+    return spans
+
+
+def steady_peak_to_peak(times, values, frequency, start, final, harmonics=9):
+    """Mean peak-to-peak of whole cycles once a line, fitted together with the tone, is removed.
+
+    The line takes out the slow settling of a channel held at its audio operating point, and the
+    joint fit keeps the tone itself out of the line.
+    """
+    cycles = int(math.floor((final - start) * frequency + 1e-9))
+    if cycles < 2:
+        raise ValueError("fewer than two whole cycles lie in the window")
+    stop = start + cycles / frequency
+    line, amplitudes = tone_and_baseline(times, values, frequency, start, cycles, harmonics, degree=1)
+    # below a nanovolt there is no tone, only rounding
+    if amplitudes[0] < 1e-9:
         raise ValueError("the output carries no tone")
-    return 100 * max(abs(span / steady - 1) for span in spans)
+    span = 2 * (times - start) / (stop - start) - 1
+    return float(np.mean(cycle_spans(times, values - np.polynomial.legendre.legval(span, line),
+                                     frequency, start, stop)))
+
+
+def tone_error_pct(times, values, frequency, start, final, steady):
+    """Worst distance of each whole cycle's peak-to-peak, from start, against a steady peak-to-peak, in percent."""
+    if steady <= 0:
+        raise ValueError("the steady peak-to-peak is not positive")
+    return 100 * max(abs(span / steady - 1) for span in cycle_spans(times, values, frequency, start, final))
+
+
+def phase_at_deg(times, values, frequency, when):
+    """Phase of a tone at a given time, from the two whole cycles after it: 90 at its peak and 270
+    at its trough."""
+    cycle = on_grid(times, values, when, when + 2 / frequency, 800)
+    phase = 2 * math.pi * np.arange(800) / 400
+    sine, cosine = np.mean(cycle * np.sin(phase)), np.mean(cycle * np.cos(phase))
+    if math.hypot(sine, cosine) <= 0:
+        raise ValueError("the signal carries no tone")
+    return math.degrees(math.atan2(cosine, sine)) % 360
 
 
 def noise_uvrms(frequency, output_density, gain, low, high):
@@ -149,6 +191,7 @@ def main(argv):
     kind = argv[1] if len(argv) == 2 else ""
     if kind == "wake":
         enable = float((folder / "enable_time.txt").read_text().split()[-1])
+        release = float((folder / "release_time.txt").read_text().split()[-1])
         times, (silent, reference) = read_table(folder / "silent.txt", 2)
         settle, level = settle_mv(times, silent, enable + 200e-6, enable + 1e-3)
         ref = float(np.interp(enable + 1e-3, times, reference))
@@ -158,8 +201,26 @@ def main(argv):
         if abs(level - ref) > 0.1:
             sys.exit(f"void: the 1 ms level {level:.3f} V lies more than 0.1 V from ref {ref:.3f} V")
         print(f"settle_mv = {settle:.6g}")
-        times, (tone,) = read_table(folder / "tone.txt", 1)
-        print(f"tone_error_pct = {tone_error_pct(times, tone, 10e3, enable + 200e-6, enable + 1e-3):.6g}")
+
+        # The steady channel is in audio well before the tone reaches it, and its last 0.5 ms
+        # gives the tone's steady peak-to-peak.
+        times, (tone, opposite, steady_out, steady_ref, source) = read_table(folder / "tones.txt", 5)
+        offset = float(np.mean(on_grid(times, steady_out - steady_ref, enable + 0.5e-3, enable + 1e-3, 2000)))
+        if abs(offset) > 0.1:
+            sys.exit(f"void: the steady channel rests {offset:.3f} V from its ref")
+        steady = steady_peak_to_peak(times, steady_out, 10e3, enable + 0.5e-3, enable + 1e-3)
+        print(f"steady_pp_mv = {1000 * steady:.6g}")
+        # The tone is about 200 mV peak-to-peak in either range. Far from that, a channel is dead.
+        if not 0.1 < steady < 0.4:
+            sys.exit(f"void: the steady channel carries {1000 * steady:.1f} mV peak-to-peak of tone")
+
+        print(f"handover_phase_deg = {phase_at_deg(times, source, 10e3, release):.4g}")
+
+        errors = [tone_error_pct(times, channel, 10e3, enable + 200e-6, enable + 1e-3, steady)
+                  for channel in (tone, opposite)]
+        print(f"tone_error_from_zero_pct = {errors[0]:.6g}")
+        print(f"tone_error_from_half_pct = {errors[1]:.6g}")
+        print(f"tone_error_pct = {max(errors):.6g}")
     elif kind == "function":
         start, cycles = read_window(folder / "window.txt")
         times, (output, source, reference) = read_table(folder / "function.txt", 3)

@@ -9,15 +9,15 @@ rsupply supply vdd 1
 vdigital vdd_dig 0 {vdd}
 .param gain_high=0
 
-* The hub stops its clock after 250 cycles, well after ready, so the audio part of the run
+* The hub stops its clock after 120 cycles, after average has fallen, so the audio part of the run
 * takes long steps. Only the sequencer sees the clock, and it holds audio without one.
-xhub vdd_dig 0 clk rst_n enable gain_high hub_signals enable_time=10.3u clock_cycles=250 high={gain_high}
+xhub vdd_dig 0 clk rst_n enable gain_high hub_signals enable_time=10.3u clock_cycles=120 high={gain_high}
 
 * 0.24 Pa gives 3 mV peak open circuit
 vpressure pressure 0 dc 0 sin(0 0.24 1k 10.3u)
 xmic pressure voc in 0 mic_mems
-xsequencer vdd_dig 0 clk rst_n enable gain_high bias_en settle settle_n range range_n ready wake_sequencer_cosim settle_count=100
-xchannel vdd 0 in out ref bias_en settle settle_n range range_n piewake_channel
+xsequencer vdd_dig 0 clk rst_n enable gain_high bias_en settle settle_n range range_n ready average wake_sequencer_cosim settle_count=100
+xchannel vdd 0 in out ref bias_en settle settle_n range range_n average piewake_channel
 xload out 0 cap_cmim w=81.6u l=81.6u
 
 .control

@@ -17,8 +17,8 @@ xhub vdd_dig 0 clk rst_n enable gain_high hub_signals enable_time=148.3u clock_c
 * the operating point would deflect the model's membrane as if it were static.
 vpressure pressure 0 dc 0 sin(0 1.6 1k 0.5u)
 xmic pressure voc in 0 mic_mems
-xsequencer vdd_dig 0 clk rst_n enable gain_high bias_en settle settle_n range range_n ready wake_sequencer_cosim settle_count=100
-xchannel vdd 0 in out ref bias_en settle settle_n range range_n piewake_channel
+xsequencer vdd_dig 0 clk rst_n enable gain_high bias_en settle settle_n range range_n ready average wake_sequencer_cosim settle_count=100
+xchannel vdd 0 in out ref bias_en settle settle_n range range_n average piewake_channel
 xload out 0 cap_cmim w=81.6u l=81.6u
 
 .control

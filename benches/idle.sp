@@ -10,10 +10,10 @@ rsupply supply vdd 1
 vdigital vdd_dig 0 {vdd}
 vpressure pressure 0 0
 
-xcontrols vdd_dig 0 en settle settle_n range range_n timed_controls enable_time=50u settle_end=150u
+xcontrols vdd_dig 0 en settle settle_n range range_n average timed_controls enable_time=50u settle_end=150u
 
 xmic pressure voc in 0 mic_mems
-xchannel vdd 0 in out ref en settle settle_n range range_n piewake_channel
+xchannel vdd 0 in out ref en settle settle_n range range_n average piewake_channel
 xload out 0 cap_cmim w=81.6u l=81.6u
 
 .control

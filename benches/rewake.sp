@@ -16,7 +16,7 @@
 * enable and settle through kit buffers
 * Power-down gets 5 ns edges too, because a 5 us fall of enable stopped ss_1v08_m20 on a
 * time step too small.
-.subckt rewake_controls vdd_dig vss en settle settle_n range range_n params: first_wake=5u sleep=20.005m rewake=20.505m
+.subckt rewake_controls vdd_dig vss en settle settle_n range range_n average params: first_wake=5u sleep=20.005m rewake=20.505m
 vrun run_level vss pwl(0 0 {first_wake} 0 {first_wake+5n} {vdd} {sleep} {vdd} {sleep+5n} 0
 + {rewake} 0 {rewake+5n} {vdd})
 vsettle settle_level vss pwl(0 0 {first_wake} 0 {first_wake+5n} {vdd} {first_wake+100u} {vdd}
@@ -25,16 +25,20 @@ vopen open_level vss pwl(0 {vdd} {first_wake} {vdd} {first_wake+5n} 0 {first_wak
 + {first_wake+100.005u} {vdd} {rewake} {vdd} {rewake+5n} 0 {rewake+100u} 0 {rewake+100.005u} {vdd})
 vrange range_level vss 0
 vrange_n range_n_level vss {vdd}
+vaverage average_level vss pwl(0 0 {first_wake+16u} 0 {first_wake+16.005u} {vdd} {first_wake+101u} {vdd}
++ {first_wake+101.005u} 0 {rewake+16u} 0 {rewake+16.005u} {vdd} {rewake+101u} {vdd} {rewake+101.005u} 0)
 rrun run_level run_in 1k
 rrange range_level range_in 1k
 rrange_n range_n_level range_n_in 1k
 rsettle settle_level settle_in 1k
 ropen open_level open_in 1k
+raverage average_level average_in 1k
 xrun en run_in vdd_dig vss sg13g2_buf_1
 xsettle settle settle_in vdd_dig vss sg13g2_buf_1
 xopen settle_n open_in vdd_dig vss sg13g2_buf_1
 xrange range range_in vdd_dig vss sg13g2_buf_1
 xrange_n range_n range_n_in vdd_dig vss sg13g2_buf_1
+xaverage average average_in vdd_dig vss sg13g2_buf_1
 .ends
 
 vsupply supply 0 {vdd}
@@ -43,18 +47,18 @@ vpressure pressure 0 0
 
 * short power-down
 rsupply_short supply vdd_short 1
-xcontrols_short vdd_dig 0 en_short settle_short settle_n_short range_short range_n_short rewake_controls
+xcontrols_short vdd_dig 0 en_short settle_short settle_n_short range_short range_n_short average_short rewake_controls
 + first_wake={first_wake} sleep={sleep} rewake={short_wake}
 xmic_short pressure voc_short in_short 0 mic_mems
-xshort vdd_short 0 in_short out_short ref_short en_short settle_short settle_n_short range_short range_n_short piewake_channel
+xshort vdd_short 0 in_short out_short ref_short en_short settle_short settle_n_short range_short range_n_short average_short piewake_channel
 xload_short out_short 0 cap_cmim w=81.6u l=81.6u
 
 * long power-down
 rsupply_long supply vdd_long 1
-xcontrols_long vdd_dig 0 en_long settle_long settle_n_long range_long range_n_long rewake_controls
+xcontrols_long vdd_dig 0 en_long settle_long settle_n_long range_long range_n_long average_long rewake_controls
 + first_wake={first_wake} sleep={sleep} rewake={long_wake}
 xmic_long pressure voc_long in_long 0 mic_mems
-xlong vdd_long 0 in_long out_long ref_long en_long settle_long settle_n_long range_long range_n_long piewake_channel
+xlong vdd_long 0 in_long out_long ref_long en_long settle_long settle_n_long range_long range_n_long average_long piewake_channel
 xload_long out_long 0 cap_cmim w=81.6u l=81.6u
 
 .control

@@ -8,9 +8,9 @@ rsupply supply vdd 1
 vdigital vdd_dig 0 {vdd}
 
 * real bias and feedback network, audio configuration
-xcontrols vdd_dig 0 en settle settle_n range range_n static_controls settling=0
+xcontrols vdd_dig 0 en settle settle_n range range_n average static_controls settling=0
 xbias vdd 0 en settle pbias nbias rbias piewake_bias
-xfeedback vdd 0 bufout sum out ref settle settle_n en rbias nbias range range_n piewake_feedback
+xfeedback vdd 0 bufout sum out ref settle settle_n en rbias nbias range range_n average piewake_feedback
 xota vdd 0 ref sum out nbias piewake_ota
 xload out 0 cap_cmim w=81.6u l=81.6u
 

@@ -43,6 +43,7 @@ CHANNEL_PINS = {
     "settle_n": ("in", "complement of `settle`"),
     "range": ("in", "from the sequencer's `range`: high selects the 26 dB range"),
     "range_n": ("in", "complement of `range`"),
+    "average": ("in", "from the sequencer's `average`: high puts Cin's plate on its averaging element"),
 }
 
 SEQUENCER_PINS = {
@@ -57,6 +58,7 @@ SEQUENCER_PINS = {
     "range": "to the channel's `range`, taken from `gain_high` at the wake",
     "range_n": "to the channel's `range_n`",
     "ready": "audio is valid",
+    "average": "to the channel's `average`, from 16 cycles into fast settle to one cycle after it",
 }
 
 
@@ -230,8 +232,29 @@ def limit_text(spec):
     raise ValueError(f"row {spec.get('name')} has no limit")
 
 
-def summarise(figures, row, typical):
-    """Least, typical and greatest of a row's corner figures, and its mismatch spread."""
+def worst(values, spec, row):
+    """The figure nearest a one-sided row's limit, for a row judged at several places of one corner."""
+    if "max" in spec and "min" not in spec:
+        return max(values)
+    if "min" in spec and "max" not in spec:
+        return min(values)
+    raise ValueError(f"row {row} has several figures at one corner and no one-sided limit to pick the worst")
+
+
+def at_one_corner(figures, row, spec):
+    """The row's figure at one corner: the only one, or the worst of several places (an at of the row).
+    The same place twice fails."""
+    if len(figures) > 1:
+        places = {tuple(sorted(figure.at.items())) for figure in figures}
+        if len(places) < len(figures):
+            raise ValueError(f"row {row} has {len(figures)} figures at {figures[0].corner}")
+        return worst([figure.value for figure in figures], spec, row)
+    return figures[0].value if figures else None
+
+
+def summarise(figures, row, typical, spec=None):
+    """Least, typical and greatest of a row's corner figures, and its mismatch spread. Where the row
+    runs at several places of a corner, its typical figure is the worst of them."""
     mine = [figure for figure in figures if figure.row == row]
     corners = [figure for figure in mine if figure.sample is None and figure.statistic is None]
     samples = [figure.value for figure in mine if figure.sample is not None]
@@ -241,10 +264,7 @@ def summarise(figures, row, typical):
     values = [figure.value for figure in corners] or [figure.value for figure in statistics] or samples
     if values:
         result["least"], result["greatest"] = min(values), max(values)
-    at_typical = [figure.value for figure in corners if figure.corner == typical]
-    if len(at_typical) > 1:
-        raise ValueError(f"row {row} has {len(at_typical)} figures at {typical}")
-    result["typical"] = at_typical[0] if at_typical else None
+    result["typical"] = at_one_corner([figure for figure in corners if figure.corner == typical], row, spec or {})
     if len(samples) >= 2:
         result["spread"] = (len(samples), min(samples), max(samples), float(np.std(samples, ddof=1)))
     if statistics:
@@ -318,7 +338,8 @@ RANGE_ROWS = [
     ("function", "function_high", "gain after a wake through the sequencer"),
     ("thd", "thd_high", "THD at 1 kHz, 20 mV peak (20 dB) and 10 mV peak (26 dB)"),
     ("wake_settle", "wake_settle_high", "output settling from 200 us after enable"),
-    ("wake_tone", "wake_tone_high", "10 kHz tone error from 200 us, 10 mV (20 dB) and 5 mV (26 dB)"),
+    ("wake_tone", "wake_tone_high", "10 kHz tone error from 200 us, 10 mV (20 dB) and 5 mV (26 dB), count 100"),
+    ("wake_tone_handover", "wake_tone_handover_high", "the same, worst of counts 80 and 176"),
     ("wake_drift", "wake_drift_high", "output drift to 0.5 s"),
     ("supply_rejection", "supply_rejection_high", "supply rejection at 1 kHz"),
     ("supply_rejection_band", "supply_rejection_band_high", "lowest supply rejection, 100 Hz to 20 kHz"),
@@ -337,9 +358,11 @@ def range_rows(specs, figures, corners, pairs=RANGE_ROWS):
                 raise ValueError(f"the configuration has no row {name}")
         cells = [text]
         for name in (low, high):
-            values = {figure.corner: figure.value for figure in figures
-                      if figure.row == name and figure.sample is None and figure.statistic is None}
-            cells += [number(values.get(corner)) for corner in corners]
+            mine = [figure for figure in figures
+                    if figure.row == name and figure.sample is None and figure.statistic is None]
+            cells += [number(at_one_corner([figure for figure in mine if figure.corner == corner], name,
+                                           names[name]))
+                      for corner in corners]
         rows.append(cells + [names[low].get("unit", "")])
     return rows
 
@@ -553,15 +576,22 @@ def finish(figure, axes, path, caption):
 
 # Document
 
+ROW_LABELS = {
+    "adaptive_gain": "adaptive gain, A = 1 - I_idle / I_full of the tail current at full differential input; "
+                     "the loop latches at A = 1",
+    "adaptive_gain_mismatch": "adaptive gain mismatch, A as above",
+}
+
+
 def results_table(specs, figures, status, model_figures, typical, sources):
     lines = ["| row | from | least | typical | greatest | unit | limit | mismatch | status |",
              "|---|---|---|---|---|---|---|---|---|"]
     for spec in specs:
         name, unit = spec["name"], spec.get("unit", "")
-        summary = summarise(figures, name, typical)
+        summary = summarise(figures, name, typical, spec)
         judged = status.get(spec.get("about", ""))
         short, long = sources(spec)
-        label = name.replace("_", " ") + (" (stretch)" if spec.get("stretch") else "")
+        label = ROW_LABELS.get(name, name.replace("_", " ")) + (" (stretch)" if spec.get("stretch") else "")
         if summary["count"]:
             spread = ""
             if "spread" in summary:
@@ -569,8 +599,10 @@ def results_table(specs, figures, status, model_figures, typical, sources):
                 spread = f"{count} samples, {low:.4g} to {high:.4g}, sigma {sigma:.3g}"
             elif "statistic" in summary:
                 spread = summary["statistic"]
-            cells = [label, short, number(summary["least"]),
-                     number(summary["typical"]), number(summary["greatest"])]
+            # a row stated at one corner alone has no least or greatest
+            single = len(spec.get("corners", [])) == 1
+            cells = [label, short, "" if single else number(summary["least"]),
+                     number(summary["typical"]), "" if single else number(summary["greatest"])]
         elif judged:
             # A row that signoff judged but wrote no figure for keeps the table's own range.
             spread = spec.get("statistic", "")
@@ -741,7 +773,7 @@ def main(argv=None):
     for corner, folder in bench_folders(run, "wake", ran).items():
         enable[corner] = float((folder / "enable_time.txt").read_text().split()[-1])
         times, (silent, _) = bench_figures.read_table(folder / "silent.txt", 2)
-        tone_times, (tone,) = bench_figures.read_table(folder / "tone.txt", 1)
+        tone_times, (tone, _, _, _, _) = bench_figures.read_table(folder / "tones.txt", 5)
         traces[corner] = (times, silent, np.interp(times, tone_times, tone))
     plot_wake(plots / "wake.png", traces, enable,
               f"Generated by make datasheet: wake bench through the sequencer, {relative(run)}")
@@ -805,6 +837,24 @@ def document(context, table):
             raise ValueError(f"values.csv has {len(found)} figures of {row} at {corner}")
         return found[0]
 
+    def largest(rows, count=None):
+        """The largest corner figure of some rows, at one settle count or at any."""
+        found = [figure for figure in figures if figure.row in rows and figure.sample is None
+                 and figure.statistic is None and (count is None or figure.at.get("settle_count") == count)]
+        if not found:
+            raise ValueError(f"values.csv has no figure of {', '.join(rows)}")
+        return max(found, key=lambda figure: figure.value)
+
+    def place(figure):
+        count = figure.at.get("settle_count", default_count)
+        return f"{figure.corner}, count {count:g}"
+
+    tone_low = largest(["wake_tone", "wake_tone_handover"])
+    tone_high = largest(["wake_tone_high", "wake_tone_handover_high"])
+    longest_settle = largest(["wake_settle_counts", "wake_settle_counts_high"], count_high)
+    longest_low = largest(["wake_tone_handover"], count_high)
+    longest_high = largest(["wake_tone_handover_high"], count_high)
+
     channel_ports = subckt_ports(ROOT / "spice" / "piewake_channel.spice", "piewake_channel")
     missing = [port for port in channel_ports if port not in CHANNEL_PINS]
     sequencer_ports = module_ports(rtl)
@@ -842,7 +892,8 @@ def document(context, table):
         "absorbs the buffer's attenuation. The biased pseudo-resistors at `in` and across Cf set the high-pass "
         "corner, and the OTA's closed-loop pole with its load is the low-pass. The OTA's current subtractor adds "
         "A times the difference of its branch currents to the tail while a differential input is present, so "
-        "the idle current stays low and the slew rate is there when it is needed.",
+        "the idle current stays low and the slew rate is there when it is needed. At 85 C the injectors also "
+        "conduct at balance, so the idle current at the hot corners is well above the typical figure.",
         "",
         "Cf is two units. The 20 dB range uses both, and the 26 dB range uses one, with the idle unit's plate "
         "switched from `out` to `vss`, so `sum` keeps its capacitance and no switch touches `sum` or `in`.",
@@ -870,7 +921,8 @@ def document(context, table):
         "",
         f"The channel works from {min(supplies):g} to {max(supplies):g} V and from {min(temperatures):g} to "
         f"{max(temperatures):g} C. The analog blocks run from `vdd` and `vss`. The sequencer and the kit's buffer "
-        "cells that drive `en`, `settle`, `settle_n`, `range` and `range_n` run from a separate digital supply at "
+        "cells that drive `en`, `settle`, `settle_n`, `range`, `range_n` and `average` run from a separate digital "
+        "supply at "
         "the same voltage, "
         "so the analog supply current is the channel's alone. With `en` low every analog block is off.",
         "",
@@ -879,10 +931,23 @@ def document(context, table):
         f"The sequencer passes `enable` through two flip-flops, then raises `bias_en` and `settle` on the same "
         f"edge, and on that edge it takes `gain_high` as the range, which stays until the next wake. "
         f"`settle` closes a transmission gate across Cf, so the OTA follows `ref` while Cin charges to the "
-        f"buffer's level. After `settle_count` cycles `settle` falls and `ready` rises. The count is clamped to "
-        f"{count_low} to {count_high} cycles and defaults to {default_count}. The lower end keeps the settle "
-        f"phase longer than the 50 us that the bias may take to start, and the upper end leaves the output time "
-        f"to settle before 200 us.",
+        f"buffer's level. Sixteen cycles later `average` rises, and Cin's plate then reaches `bufout` through "
+        f"8 Mohm alone, so Cin ends the phase holding the buffer's level averaged over about 85 us rather than "
+        f"its value at the hand-over. After `settle_count` cycles `settle` falls and `ready` rises, and a cycle "
+        f"later `average` falls and joins the plate to `bufout` again. The count is clamped to {count_low} to "
+        f"{count_high} cycles, so a count of 0 gives {count_low}. The figures here use {default_count}. The lower "
+        f"end keeps the settle phase longer than the 50 us that the bias may take to start. At the upper end a "
+        f"silent output stays within {longest_settle.value:.3g} mV of its 1 ms level from 200 us "
+        f"({place(longest_settle)}), and a 10 kHz tone at its trough or peak when `settle` falls meets the tone "
+        f"row within {longest_low.value:.3g}% in the 20 dB range and {longest_high.value:.3g}% in the 26 dB "
+        f"range (wake bench).",
+        "",
+        f"The wake tone rows take the peak-to-peak of each cycle from 200 us to 1 ms against the tone's steady "
+        f"peak-to-peak at the audio operating point, for a tone applied from `enable` in either phase. At "
+        f"{default_count} cycles `settle` falls about 17 degrees before a zero crossing of the tone, and counts "
+        f"80 and {count_high} put it at the tone's trough and peak. Over those counts, both phases and the "
+        f"corners of the run, the worst is {tone_low.value:.3g}% in the 20 dB range ({place(tone_low)}) and "
+        f"{tone_high.value:.3g}% in the 26 dB range ({place(tone_high)}).",
         "",
         f"| wake at the default count ({typical}) | figure | from |",
         "|---|---|---|",
@@ -1063,10 +1128,12 @@ CHANGES = [
     "",
     "## Limits",
     "",
-    "Cin stores whatever the buffer carries when `settle` falls. A loud signal at hand-over (20 mV peak at "
-    "its peak) leaves a DC step at `out` about ten times the input's value at that instant, which decays "
-    "with the feedback stack's time constant, and the output clips until it does (`make handover`). The wake rows do not see this, because their tone is 10 mV and "
-    "they measure peak-to-peak. The case is kept as a listed wake case (Design review, R5 and L8).",
+    "Cin stores the buffer's level averaged over the last 85 us or so of fast settle. A 10 kHz tone then "
+    "leaves a small level at `out`, which the wake tone rows measure at its worst phase (section Wake). A "
+    "loud signal well below the average's corner keeps most of its value: a 1 kHz tone of 20 mV peak at "
+    "its peak when `settle` falls leaves a DC step at `out` of nearly ten times that value, which decays "
+    "with the feedback stack's time constant, and the output clips until it does (`make handover`). The "
+    "case is kept as a listed wake case (Design review, R5 and L8).",
     "",
     "`ref` and `pbias` are filtered below the audio band for supply rejection, so both rest on pA after "
     "`settle` falls. An overload recovers on the feedback stack's time constant, not on those filters: a 1 kHz "

@@ -91,6 +91,21 @@ def capacitors_between(cells, cell, first, second):
     return found
 
 
+def input_capacitors(cells):
+    """The Cin plates: those from sum to bufout, and those that the plate switch, closed in audio
+    with average_n high, joins to bufout."""
+    joined = {"bufout"}
+    for model in MOS_MODELS:
+        for name, nets in devices(cells, "piewake_feedback", model):
+            if nets[1] == "average_n" and "bufout" in (nets[0], nets[2]):
+                joined.add(nets[2] if nets[0] == "bufout" else nets[0])
+    found = [name for name, nets in devices(cells, "piewake_feedback", "cap_cmim")
+             if "sum" in nets[:2] and (set(nets[:2]) - {"sum"}) & joined]
+    if not found:
+        raise ValueError("piewake_feedback has no cap_cmim from sum to bufout or to a plate that a switch joins to it")
+    return found
+
+
 def feedback_capacitors(cells, high):
     """The Cf units in use: those from sum to out, and in the 20 dB range those that a switch gated
     by range_n joins to out."""
@@ -230,7 +245,8 @@ def gain_high_from(environment):
 
 def controls(prefix, timed=None, high=None):
     high = GAIN_HIGH if high is None else high
-    nets = f"{prefix}_vdd_dig 0 {prefix}_en {prefix}_settle {prefix}_settle_n {prefix}_range {prefix}_range_n"
+    nets = (f"{prefix}_vdd_dig 0 {prefix}_en {prefix}_settle {prefix}_settle_n {prefix}_range {prefix}_range_n"
+            f" {prefix}_average")
     if timed is None:
         return [f"x{prefix}_controls {nets} static_controls settling=0 high={high}"]
     enable, release = timed
@@ -459,7 +475,7 @@ def wake_deck(header_text, netlist_path, bias_nets):
     lines += [f".include {CHANNEL}"]
     lines += supply("w") + controls("w", (f"{ENABLE_US}u", f"{RELEASE_US}u"))
     lines += ["vw_pressure w_pressure 0 dc 0", "xw_mic w_pressure w_voc w_in 0 mic_mems",
-              "xw w_vdd 0 w_in w_out w_ref w_en w_settle w_settle_n w_range w_range_n piewake_channel",
+              "xw w_vdd 0 w_in w_out w_ref w_en w_settle w_settle_n w_range w_range_n w_average piewake_channel",
               f"xw_load w_out 0 {LOAD}", ""]
     wake = " ".join(f"v(xw.{net})" for net in bias_nets)
     lines += [".control", "set filetype=ascii", f"save v(w_out) v(w_ref) {wake}",
@@ -511,7 +527,7 @@ class Probes:
         ota = channel.path("piewake_ota")
         summing = channel.net("piewake_ota", "inn")
         self.c_in = [f"@c.xb.{feedback}.{name}.c1[capacitance]"
-                     for name in capacitors_between(cells, "piewake_feedback", "sum", "bufout")]
+                     for name in input_capacitors(cells)]
         self.c_f = [f"@c.xb.{feedback}.{name}.c1[capacitance]"
                     for name in feedback_capacitors(cells, GAIN_HIGH)]
         follower = gated_by(cells, "piewake_buffer", "in")

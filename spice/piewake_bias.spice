@@ -45,7 +45,9 @@ XCfilter3 pbias vdd cap_cmim w=58u l=58u
 XCfilter4 pbias vdd cap_cmim w=58u l=58u
 
 * filter bypass in fast settle, and in power-down so that pbias follows the clamp
-XMfsettle praw settle pbias vss sg13_lv_nmos w=0.15u l=0.13u
+* The NMOS has little overdrive at ss_1v08_m20. It is wide so that the follower's current is up
+* within the first 16 cycles, before Cin's plate starts to average bufout, whose rise it would lag.
+XMfsettle praw settle pbias vss sg13_lv_nmos w=2u l=0.13u
 XMfpd pbias en praw vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * pseudo-resistor replica

@@ -1,9 +1,9 @@
 * Piewake channel
-.subckt piewake_channel vdd vss in out ref en settle settle_n range range_n
+.subckt piewake_channel vdd vss in out ref en settle settle_n range range_n average
 
 xbias vdd vss en settle pbias nbias rbias piewake_bias
 xbuffer vdd vss in bufout pbias rbias piewake_buffer
-xfeedback vdd vss bufout sum out ref settle settle_n en rbias nbias range range_n piewake_feedback
+xfeedback vdd vss bufout sum out ref settle settle_n en rbias nbias range range_n average piewake_feedback
 xota vdd vss ref sum out nbias piewake_ota
 
 * wire loads between blocks
@@ -17,4 +17,5 @@ cwire_nbias nbias vss 10f
 cwire_rbias rbias vss 10f
 cwire_range range vss 3f
 cwire_range_n range_n vss 3f
+cwire_average average vss 3f
 .ends

@@ -1,5 +1,5 @@
 * Piewake capacitive feedback network
-.subckt piewake_feedback vdd vss bufout sum out ref settle settle_n en rbias nbias range range_n
+.subckt piewake_feedback vdd vss bufout sum out ref settle settle_n en rbias nbias range range_n average
 * Cin side set at typical for 20 dB, two plates of cin_side square
 .param cin_side=59.3u
 
@@ -10,10 +10,32 @@
 * at tt, ss and ff against 20.17, 20.17 and 20.02 dB, because the OTA's finite gain costs the
 * higher noise gain more. 1% off xcf_main and 3% onto xcf_range put both ranges' spread
 * about the middle of their windows (signoff sim gain at each corner).
-xcin1 sum bufout cap_cmim w={cin_side} l={cin_side}
-xcin2 sum bufout cap_cmim w={cin_side} l={cin_side}
+xcin1 sum cinplate cap_cmim w={cin_side} l={cin_side}
+xcin2 sum cinplate cap_cmim w={cin_side} l={cin_side}
 xcf_main sum out cap_cmim w=18.15u l=18.15u
 xcf_range sum cfplate cap_cmim w=18.53u l=18.53u
+
+* Cin's plate averaging
+* Cin stores what its plate carries when the switch across Cf opens, and a tone stored at its peak
+* puts about ten times its value on out, which then decays with the stack. From 16 cycles into
+* fast settle until one cycle after it, the plate reaches bufout through 8 Mohm alone, so with sum
+* held at ref Cin stores bufout averaged over about 85 us. The plate switch closes one cycle after
+* settle falls, once Cf's switch is open, so its step reaches out as signal and not as a stored
+* level. rhigh, because a MOS element there would rectify the tone.
+xaverage_p average_n average vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xaverage_n average_n average vss vss sg13_lv_nmos w=0.5u l=0.13u
+xplate_n bufout average_n cinplate vss sg13_lv_nmos w=4u l=0.13u
+xplate_p bufout average cinplate vdd sg13_lv_pmos w=8u l=0.13u
+xplate_r bufout cinplate vss rhigh w=0.5u l=2700u b=0
+
+* load on out in fast settle
+* With Cin's plate off bufout, sum no longer loads the follower loop, which then keeps only 27
+* degrees at ff_1v32_85. 10 pF on out for the whole phase holds it above 55 degrees in both ranges.
+* The plate is held at vss otherwise, so every wake starts from the same charge.
+xsettle_load_n out settle loadplate vss sg13_lv_nmos w=0.5u l=0.13u
+xsettle_load_p out settle_n loadplate vdd sg13_lv_pmos w=0.5u l=0.13u
+xsettle_load_reset loadplate settle_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xsettle_load loadplate vss cap_cmim w=82u l=82u
 
 * range switches on the bottom plate of xcf_range
 * closed to out in the 20 dB range, and in power-down, where the sequencer idles at 20 dB
@@ -138,12 +160,10 @@ xpdfgate fgate en_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * filter bypass in fast settle
 * At ss_1v08_m20 the NMOS is off near 0.65 V and the PMOS has about 0.1 V of overdrive, so the
-* PMOS alone charges ref. With 45 pF it leaves ref 7.6 mV short at the shortest settle count
-* and within 0.4 mV after 100 us (scratch wake at ss_1v08_m20). At 0.3u it was 0.3 mV short
-* at the shortest count, but with the 600u pbias element the loop bench's operating point at
-* ss_1v08_m20 then fell to ref near vss.
-xbypassn divref settle ref vss sg13_lv_nmos w=0.2u l=0.13u
-xbypassp divref settle_n ref vdd sg13_lv_pmos w=0.2u l=0.13u
+* PMOS alone charges ref. It is wide so that ref has settled before Cin's plate starts to average,
+* because the averaged level would lag a ramp on sum, and Cin would store the lag.
+xbypassn divref settle ref vss sg13_lv_nmos w=2u l=0.13u
+xbypassp divref settle_n ref vdd sg13_lv_pmos w=2u l=0.13u
 
 * power-down discharge of ref
 * An NMOS tied to vss would leak 0.4 nA into the filter at ff_1v32_85, so ref is emptied
@@ -187,4 +207,7 @@ cw_divref divref vss 3f
 cw_fgate fgate vss 2f
 cw_en_n en_n vss 1f
 cw_cfplate cfplate vss 2f
+cw_cinplate cinplate vss 5f
+cw_loadplate loadplate vss 2f
+cw_average_n average_n vss 1f
 .ends

@@ -81,6 +81,19 @@ class Values(unittest.TestCase):
         with self.assertRaises(ValueError):
             datasheet.summarise(doubled, "gain", "tt_1v20_27")
 
+    def test_worst_of_several_places_in_both_orders(self):
+        for first, second in ((0.4, 0.7), (0.7, 0.4)):
+            figures = [datasheet.Figure("tone", "tt_1v20_27", None, None, first, "%", "schematic", {"settle_count": 80.0}),
+                       datasheet.Figure("tone", "tt_1v20_27", None, None, second, "%", "schematic", {"settle_count": 176.0})]
+            self.assertEqual(datasheet.summarise(figures, "tone", "tt_1v20_27", {"max": 1})["typical"], 0.7)
+            self.assertEqual(datasheet.summarise(figures, "tone", "tt_1v20_27", {"min": 0})["typical"], 0.4)
+            with self.assertRaises(ValueError):
+                datasheet.summarise(figures, "tone", "tt_1v20_27", {"min": 0, "max": 1})
+        same = [datasheet.Figure("tone", "tt_1v20_27", None, None, value, "%", "schematic", {"settle_count": 80.0})
+                for value in (0.4, 0.7)]
+        with self.assertRaises(ValueError):
+            datasheet.summarise(same, "tone", "tt_1v20_27", {"max": 1})
+
     def test_missing_file_fails(self):
         with self.assertRaises(ValueError):
             datasheet.read_values(CASES / "absent.csv")

@@ -1,6 +1,9 @@
 """Known answers for the channel's figure code."""
 
+import contextlib
+import io
 import math
+import os
 import sys
 import tempfile
 import unittest
@@ -121,7 +124,7 @@ class Wake(unittest.TestCase):
         times = uneven_times(1e-3, 40000)
         envelope = 1 - 0.04 * np.exp(-(times - 0.2e-3) / 50e-6)
         values = 0.6 + 0.1 * envelope * np.sin(2 * math.pi * 1e4 * times)
-        error = figures.tone_error_pct(times, values, 1e4, 0.2e-3, 1e-3)
+        error = figures.tone_error_pct(times, values, 1e4, 0.2e-3, 1e-3, 0.2)
         # The first cycle's peak and trough fall at 225 us and 275 us.
         short = 0.04 * (math.exp(-0.5) + math.exp(-1.5)) / 2
         self.assertAlmostEqual(error, 100 * short, places=2)
@@ -131,7 +134,103 @@ class Wake(unittest.TestCase):
         for first, second in ((0.95, 1.02), (1.02, 0.95)):
             amplitude = np.where(times < 0.3e-3, first, np.where(times < 0.4e-3, second, 1.0))
             values = amplitude * np.sin(2 * math.pi * 1e4 * times)
-            self.assertAlmostEqual(figures.tone_error_pct(times, values, 1e4, 0.2e-3, 1e-3), 5.0, places=1)
+            self.assertAlmostEqual(figures.tone_error_pct(times, values, 1e4, 0.2e-3, 1e-3, 2.0), 5.0, places=1)
+
+    def test_tone_error_of_a_ramp_both_signs(self):
+        # A ramp of 20 mV/ms under a 100 mV tone puts 1 mV between each cycle's peak and trough,
+        # half a period apart, so every cycle reads 0.5% against the steady 200 mV.
+        times = uneven_times(1.1e-3, 60000)
+        for sign in (1, -1):
+            values = 0.7 + 0.1 * np.sin(2 * math.pi * 1e4 * times) + sign * 20.0 * times
+            self.assertAlmostEqual(figures.tone_error_pct(times, values, 1e4, 0.2e-3, 1e-3, 0.2), 0.5, delta=0.005)
+
+    def test_tone_error_against_a_bad_steady_value_fails(self):
+        times = np.linspace(0, 1e-3, 10001)
+        values = np.sin(2 * math.pi * 1e4 * times)
+        for steady in (0.0, -2.0):
+            with self.assertRaises(ValueError):
+                figures.tone_error_pct(times, values, 1e4, 0.2e-3, 1e-3, steady)
+
+    def test_steady_peak_to_peak_under_a_line_both_signs(self):
+        # The same 20 mV/ms ramp reads 199 mV cycle by cycle, and 200 mV once the line is out.
+        times = uneven_times(1.1e-3, 60000)
+        for sign in (1, -1):
+            values = 0.7 + 0.1 * np.sin(2 * math.pi * 1e4 * times + 0.4) + sign * 20.0 * times
+            self.assertAlmostEqual(figures.steady_peak_to_peak(times, values, 1e4, 0.5e-3, 1e-3), 0.2, delta=2e-5)
+            plain = np.mean(figures.cycle_spans(times, values, 1e4, 0.5e-3, 1e-3))
+            self.assertGreater(abs(plain - 0.2), 5e-4)
+
+    def test_steady_peak_to_peak_of_a_flat_output_fails(self):
+        times = np.linspace(0, 1.1e-3, 20001)
+        with self.assertRaises(ValueError):
+            figures.steady_peak_to_peak(times, np.full_like(times, 0.7), 1e4, 0.5e-3, 1e-3)
+
+    def test_phase_at_peak_and_trough(self):
+        times = uneven_times(1e-3, 40000)
+        for phase, expected in ((0.0, 90.0), (math.pi, 270.0), (math.pi / 2, 0.0)):
+            values = 0.002 + 0.01 * np.sin(2 * math.pi * 1e4 * (times - 0.3e-3) + math.pi / 2 - phase)
+            # at 0.3 ms the tone is at its peak for phase 0, at its trough for phase pi
+            got = figures.phase_at_deg(times, values, 1e4, 0.3e-3)
+            self.assertAlmostEqual((got - expected + 180) % 360 - 180, 0.0, delta=0.1)
+
+
+class WakeFiles(unittest.TestCase):
+    """The wake post-script on tables written as the deck writes them."""
+
+    enable = 10.3e-6
+    release = 85.3e-6
+
+    def write(self, folder, first, second, steady_amplitude=0.1):
+        times = np.arange(0, 1.02e-3, 0.25e-6)
+        omega = 2 * math.pi * 1e4
+        Path(folder, "enable_time.txt").write_text(f"{self.enable}\n")
+        Path(folder, "release_time.txt").write_text(f"{self.release}\n")
+        silent = 0.79 - 0.002 * np.exp(-times / 300e-6)
+        Path(folder, "silent.txt").write_text("".join(f"{t:.9e} {v:.9e} {t:.9e} 0.785\n" for t, v in zip(times, silent)))
+        tone = 0.79 + first * np.sin(omega * (times - self.enable))
+        opposite = 0.79 - second * np.sin(omega * (times - self.enable))
+        steady = 0.79 + steady_amplitude * np.sin(omega * (times - self.enable))
+        source = 0.01 * np.sin(omega * (times - self.enable))
+        rows = zip(times, tone, opposite, steady, source)
+        Path(folder, "tones.txt").write_text("".join(
+            f"{t:.9e} {a:.9e} {t:.9e} {b:.9e} {t:.9e} {c:.9e} {t:.9e} 0.786 {t:.9e} {d:.9e}\n" for t, a, b, c, d in rows))
+
+    def run_wake(self, folder):
+        output = io.StringIO()
+        previous = os.environ.get("SIGNOFF_DIR")
+        os.environ["SIGNOFF_DIR"] = folder
+        try:
+            with contextlib.redirect_stdout(output):
+                figures.main(["figures.py", "wake"])
+        finally:
+            if previous is None:
+                del os.environ["SIGNOFF_DIR"]
+            else:
+                os.environ["SIGNOFF_DIR"] = previous
+        return dict(line.split(" = ") for line in output.getvalue().splitlines())
+
+    def test_worst_channel_in_both_orders(self):
+        for first, second in ((0.101, 0.0995), (0.0995, 0.101)):
+            with tempfile.TemporaryDirectory() as folder:
+                self.write(folder, first, second)
+                figures_out = self.run_wake(folder)
+                self.assertAlmostEqual(float(figures_out["steady_pp_mv"]), 200.0, delta=0.01)
+                self.assertAlmostEqual(float(figures_out["tone_error_pct"]), 1.0, delta=0.01)
+                # the tone from zero is at its trough 75 us after enable, when settle falls
+                self.assertAlmostEqual(float(figures_out["handover_phase_deg"]), 270.0, delta=0.5)
+
+    def test_dead_steady_channel_voids(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, 0.1, 0.1, steady_amplitude=0.001)
+            with self.assertRaises(SystemExit):
+                self.run_wake(folder)
+
+    def test_missing_tone_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, 0.1, 0.1)
+            Path(folder, "tones.txt").unlink()
+            with self.assertRaises(ValueError):
+                self.run_wake(folder)
 
 
 class Noise(unittest.TestCase):

@@ -373,6 +373,16 @@ class Results(unittest.TestCase):
         with self.assertRaises(ValueError):
             blocks.capacitors_between(cells, "piewake_feedback", "sum", "ref")
 
+    def test_input_plates_behind_the_plate_switch(self):
+        cells = blocks.subcircuits((CASES / "feedback_plate.spice").read_text())
+        self.assertEqual(blocks.input_capacitors(cells), ["xcin1", "xcin2"])
+        direct = blocks.subcircuits((CASES / "feedback.spice").read_text())
+        self.assertEqual(blocks.input_capacitors(direct), ["xcin1", "xcin2"])
+        # a plate joined to bufout by a switch on another control is not Cin's
+        other = blocks.subcircuits((CASES / "feedback_plate.spice").read_text().replace("bufout average_n", "bufout range_n"))
+        with self.assertRaises(ValueError):
+            blocks.input_capacitors(other)
+
     def test_feedback_units_by_range(self):
         cells = blocks.subcircuits((CASES / "feedback_units.spice").read_text())
         self.assertEqual(blocks.feedback_capacitors(cells, 1), ["xcf_main"])
