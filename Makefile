@@ -25,10 +25,11 @@ tt: build
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --out build/wake_$(CORNER)
 
-# wake at the settle counts that CI leaves out, in both ranges: the shortest count, and the two at
-# which the tone's averaged level is largest when settle falls
+# wake at the settle counts that CI leaves out, in both ranges: the shortest, the one that puts the
+# fall of settle at the tones' trough and peak (80), and two at which the tone's averaged level is
+# largest when settle falls
 wake-counts: build
-	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --at settle_count=64,130,150 --at gain_high=0,1 --out build/wake_counts_$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --at settle_count=64,80,130,150 --at gain_high=0,1 --out build/wake_counts_$(CORNER)
 
 # fast and hot at low supply, and fast and cold, outside the locked corners
 crossings: build

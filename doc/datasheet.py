@@ -339,7 +339,7 @@ RANGE_ROWS = [
     ("thd", "thd_high", "THD at 1 kHz, 20 mV peak (20 dB) and 10 mV peak (26 dB)"),
     ("wake_settle", "wake_settle_high", "output settling from 200 us after enable"),
     ("wake_tone", "wake_tone_high", "10 kHz tone error from 200 us, 10 mV (20 dB) and 5 mV (26 dB), count 100"),
-    ("wake_tone_handover", "wake_tone_handover_high", "the same, worst of counts 80 and 176"),
+    ("wake_tone_longest", "wake_tone_longest_high", "the same at count 176"),
     ("wake_drift", "wake_drift_high", "output drift to 0.5 s"),
     ("supply_rejection", "supply_rejection_high", "supply rejection at 1 kHz"),
     ("supply_rejection_band", "supply_rejection_band_high", "lowest supply rejection, 100 Hz to 20 kHz"),
@@ -849,11 +849,11 @@ def document(context, table):
         count = figure.at.get("settle_count", default_count)
         return f"{figure.corner}, count {count:g}"
 
-    tone_low = largest(["wake_tone", "wake_tone_handover"])
-    tone_high = largest(["wake_tone_high", "wake_tone_handover_high"])
-    longest_settle = largest(["wake_settle_counts", "wake_settle_counts_high"], count_high)
-    longest_low = largest(["wake_tone_handover"], count_high)
-    longest_high = largest(["wake_tone_handover_high"], count_high)
+    tone_low = largest(["wake_tone", "wake_tone_longest"])
+    tone_high = largest(["wake_tone_high", "wake_tone_longest_high"])
+    longest_settle = largest(["wake_settle_longest", "wake_settle_longest_high"], count_high)
+    longest_low = largest(["wake_tone_longest"], count_high)
+    longest_high = largest(["wake_tone_longest_high"], count_high)
 
     channel_ports = subckt_ports(ROOT / "spice" / "piewake_channel.spice", "piewake_channel")
     missing = [port for port in channel_ports if port not in CHANNEL_PINS]
@@ -944,10 +944,12 @@ def document(context, table):
         "",
         f"The wake tone rows take the peak-to-peak of each cycle from 200 us to 1 ms against the tone's steady "
         f"peak-to-peak at the audio operating point, for a tone applied from `enable` in either phase. At "
-        f"{default_count} cycles `settle` falls about 17 degrees before a zero crossing of the tone, and counts "
-        f"80 and {count_high} put it at the tone's trough and peak. Over those counts, both phases and the "
-        f"corners of the run, the worst is {tone_low.value:.3g}% in the 20 dB range ({place(tone_low)}) and "
-        f"{tone_high.value:.3g}% in the 26 dB range ({place(tone_high)}).",
+        f"{default_count} cycles `settle` falls about 17 degrees before a zero crossing of the tone, where the "
+        f"averaged level is near its largest, and at {count_high} near the tone's trough and peak, where the "
+        f"instantaneous value was. Over those counts, both phases and the corners of the run, the worst is "
+        f"{tone_low.value:.3g}% in the 20 dB range ({place(tone_low)}) and {tone_high.value:.3g}% in the 26 dB "
+        f"range ({place(tone_high)}). `make wake-counts` runs the other counts, and the design notes give "
+        f"their figures (Hand-over of a tone).",
         "",
         f"| wake at the default count ({typical}) | figure | from |",
         "|---|---|---|",

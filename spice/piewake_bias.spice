@@ -49,6 +49,9 @@ XCfilter4 pbias vdd cap_cmim w=58u l=58u
 * within the first 16 cycles, before Cin's plate starts to average bufout, whose rise it would lag.
 XMfsettle praw settle pbias vss sg13_lv_nmos w=2u l=0.13u
 XMfpd pbias en praw vdd sg13_lv_pmos w=0.15u l=0.13u
+* qgate held to praw in power-down, where the replica and its feed are both off and qgate would
+* float. ngspice then found no operating point for three or more channels at ss_1v08_m20.
+XMqpd qgate en praw vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * pseudo-resistor replica
 * 1 nA per 1u/1u at typical; at ff_1v32_85 rbias sits near vss because the lv NMOS leaks more than the replica at zero gate voltage
