@@ -332,14 +332,19 @@ def band_edges(run, corners):
     return edges
 
 
+# The wake tone rows of each settle count that the run holds, 20 dB then 26 dB
+WAKE_COUNT_ROWS = [("wake_tone", "wake_tone_high"), ("wake_tone_longest", "wake_tone_longest_high")]
+
 # Rows of the 20 dB range beside those of the 26 dB range
 RANGE_ROWS = [
     ("gain", "gain_high", "gain at 1 kHz"),
     ("function", "function_high", "gain after a wake through the sequencer"),
     ("thd", "thd_high", "THD at 1 kHz, 20 mV peak (20 dB) and 10 mV peak (26 dB)"),
     ("wake_settle", "wake_settle_high", "output settling from 200 us after enable"),
-    ("wake_tone", "wake_tone_high", "10 kHz tone error from 200 us, 10 mV (20 dB) and 5 mV (26 dB), count 100"),
-    ("wake_tone_longest", "wake_tone_longest_high", "the same at count 176"),
+    ("wake_tone", "wake_tone_high", "10 kHz tone error from 200 us, 10 mV (20 dB) and 5 mV (26 dB), at settle count "
+     "100, worst of a tone starting at a zero crossing at enable, rising or falling, against its steady "
+     "peak-to-peak at the audio operating point"),
+    ("wake_tone_longest", "wake_tone_longest_high", "the same at settle count 176"),
     ("wake_drift", "wake_drift_high", "output drift to 0.5 s"),
     ("supply_rejection", "supply_rejection_high", "supply rejection at 1 kHz"),
     ("supply_rejection_band", "supply_rejection_band_high", "lowest supply rejection, 100 Hz to 20 kHz"),
@@ -365,6 +370,51 @@ def range_rows(specs, figures, corners, pairs=RANGE_ROWS):
                       for corner in corners]
         rows.append(cells + [names[low].get("unit", "")])
     return rows
+
+
+def wake_count_rows(figures, folders, ran, pairs, default_count):
+    """The worst tone error of both tones at each settle count, in both ranges, as rows of text: the run's
+    wake tone rows at the counts they name, then each `make wake-counts` folder. A folder that lacks a
+    range at one of its counts fails, and so does no folder at all."""
+    if not folders:
+        raise ValueError("the Wake section needs a make wake-counts run: give its folder with --wake-counts")
+
+    def worst(found):
+        best = max(found, key=lambda pair: pair[0])
+        return f"{best[0]:.3g} at {best[1]}"
+
+    rows = []
+    for low, high in pairs:
+        cells, counts = [], set()
+        for name in (low, high):
+            mine = [figure for figure in figures if figure.row == name
+                    and figure.sample is None and figure.statistic is None]
+            if not mine:
+                raise ValueError(f"values.csv has no figure of {name}")
+            counts |= {figure.at.get("settle_count", default_count) for figure in mine}
+            cells.append(worst([(figure.value, figure.corner) for figure in mine]))
+        if len(counts) != 1:
+            raise ValueError(f"the rows {low} and {high} run at settle counts {sorted(counts)}, not at one")
+        rows.append([f"{counts.pop():g}"] + cells + [", ".join(ran), "the run above"])
+    for folder in folders:
+        found = {}
+        for figure in read_values(Path(folder) / "spec" / "values.csv"):
+            if figure.row == "wake_tone" and figure.sample is None and figure.statistic is None:
+                key = (figure.at.get("settle_count"), figure.at.get("gain_high"))
+                found.setdefault(key, []).append((figure.value, figure.corner))
+        settle_counts = sorted({count for count, _ in found if count is not None})
+        if not settle_counts:
+            raise ValueError(f"{folder} holds no wake_tone figure at a settle count")
+        for count in settle_counts:
+            cells = []
+            for gain_high in (0.0, 1.0):
+                if (count, gain_high) not in found:
+                    raise ValueError(f"{folder} has no wake_tone figure at settle_count={count:g} "
+                                     f"gain_high={gain_high:g}")
+                cells.append(worst(found[(count, gain_high)]))
+            corners = sorted({corner for pairs in found.values() for _, corner in pairs})
+            rows.append([f"{count:g}"] + cells + [", ".join(corners), f"`make wake-counts`, {relative(folder)}"])
+    return sorted(rows, key=lambda row: (float(row[0]), row[4]))
 
 
 def noise_by_range(run, corners):
@@ -580,6 +630,12 @@ ROW_LABELS = {
     "adaptive_gain": "adaptive gain, A = 1 - I_idle / I_full of the tail current at full differential input; "
                      "the loop latches at A = 1",
     "adaptive_gain_mismatch": "adaptive gain mismatch, A as above",
+    "wake_tone": "wake tone at settle count 100, worst of a tone starting at a zero crossing at `enable`, "
+                 "rising or falling, against its steady peak-to-peak at the audio operating point",
+    "wake_tone_high": "wake tone high, at settle count 100 in the 26 dB range, conditions as wake tone",
+    "wake_tone_longest": "wake tone longest, at settle count 176, conditions as wake tone",
+    "wake_tone_longest_high": "wake tone longest high, at settle count 176 in the 26 dB range, conditions as wake "
+                              "tone",
 }
 
 
@@ -687,6 +743,8 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff" / "piewake"),
                         help="folder of the signoff run (default build/signoff/piewake)")
     parser.add_argument("--model-run", help="folder of a run that holds the model bench (default: the run)")
+    parser.add_argument("--wake-counts", action="append", default=[],
+                        help="folder of a make wake-counts run, once for each corner run")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "piewake.toml"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     arguments = parser.parse_args(argv)
@@ -814,6 +872,8 @@ def main(argv=None):
         "model_figures": model_figures, "params": params, "transistors": transistors, "offsets": offsets,
         "noise_ranked": noise_ranked, "band": blocks_at_typical[0], "band_edges": band_edges(run, ran),
         "ranges": range_rows(specs, figures, ran), "noise_ranges": noise_by_range(run, ran),
+        "counts": wake_count_rows(figures, arguments.wake_counts, ran, WAKE_COUNT_ROWS,
+                                  float(deck_parameter(ROOT / "benches" / "wake.sp", "settle_count"))),
         "sources": lambda spec: row_source(spec, config["bench"], transistors),
     }
     (out / "datasheet.md").write_text(document(context, results_table) + "\n")
@@ -862,6 +922,14 @@ def document(context, table):
     if missing:
         raise ValueError(f"no description for the ports {', '.join(missing)}")
 
+    other_counts = sorted({float(row[0]) for row in context["counts"] if row[4] != "the run above"})
+    other_counts = [f"{count:g}" for count in other_counts]
+    # the count of the largest figure in either range
+    least = max(context["counts"], key=lambda row: max(float(cell.split()[0]) for cell in row[1:3]))
+    least_margin = f"Count {least[0]} leaves the least margin."
+    if float(least[0]) == count_low:
+        least_margin += (f" The average then lasts {count_low - 16 + 1} cycles, less than its element's time "
+                         "constant of about 85 us, so Cin keeps part of the buffer's level at the 16th cycle.")
     release = p["sync_us"] + default_count
     lines = [
         f"Generated by `make datasheet` from the {context['name']}.",
@@ -943,13 +1011,20 @@ def document(context, table):
         f"range (wake bench).",
         "",
         f"The wake tone rows take the peak-to-peak of each cycle from 200 us to 1 ms against the tone's steady "
-        f"peak-to-peak at the audio operating point, for a tone applied from `enable` in either phase. At "
-        f"{default_count} cycles `settle` falls about 17 degrees before a zero crossing of the tone, where the "
-        f"averaged level is near its largest, and at {count_high} near the tone's trough and peak, where the "
-        f"instantaneous value was. Over those counts, both phases and the corners of the run, the worst is "
-        f"{tone_low.value:.3g}% in the 20 dB range ({place(tone_low)}) and {tone_high.value:.3g}% in the 26 dB "
-        f"range ({place(tone_high)}). `make wake-counts` runs the other counts, and the design notes give "
-        f"their figures (Hand-over of a tone).",
+        f"peak-to-peak at the audio operating point, for a tone that starts at a zero crossing at `enable`, "
+        f"rising or falling. A tone switched on elsewhere in its cycle also steps the source. The input's "
+        f"high-pass drains that step over milliseconds, and this moves each cycle's peak-to-peak even in a "
+        f"channel that is already awake. At {default_count} cycles `settle` falls about 17 degrees before a "
+        f"zero crossing of the tone, where the averaged level is near its largest, and at {count_high} near the "
+        f"tone's trough and peak, where the instantaneous value was. The rows run those two counts at the "
+        f"corners of the run, and over both tones the worst is {tone_low.value:.3g}% in the 20 dB range "
+        f"({place(tone_low)}) and {tone_high.value:.3g}% in the 26 dB range ({place(tone_high)}). "
+        f"`make wake-counts` runs counts {sentence_list(other_counts)}. {least_margin} The worst of both tones "
+        f"at each count that was run:",
+        "",
+    ]
+    lines += markdown_table(["settle count", "20 dB (%)", "26 dB (%)", "corners", "run"], context["counts"])
+    lines += [
         "",
         f"| wake at the default count ({typical}) | figure | from |",
         "|---|---|---|",
@@ -1063,6 +1138,14 @@ def document(context, table):
     return "\n".join(lines)
 
 
+def sentence_list(words):
+    """Words joined with commas and a last 'and'."""
+    words = list(words)
+    if len(words) < 2:
+        return "".join(words)
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def markdown_table(header, rows):
     return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + ["| " + " | ".join(row) + " |" for row in rows]
 
@@ -1131,9 +1214,10 @@ CHANGES = [
     "## Limits",
     "",
     "Cin stores the buffer's level averaged over the last 85 us or so of fast settle. A 10 kHz tone then "
-    "leaves a small level at `out`, which the wake tone rows measure at its worst phase (section Wake). A "
+    "leaves a small level at `out`, which the wake tone rows measure at settle counts 100 and 176 and "
+    "`make wake-counts` at 64, 80, 130 and 150 (section Wake). A "
     "loud signal well below the average's corner keeps most of its value: a 1 kHz tone of 20 mV peak at "
-    "its peak when `settle` falls leaves a DC step at `out` of nearly ten times that value, which decays "
+    "its peak when `settle` falls leaves a DC step at `out` of eight to ten times that value, which decays "
     "with the feedback stack's time constant, and the output clips until it does (`make handover`). The "
     "case is kept as a listed wake case (Design review, R5 and L8).",
     "",

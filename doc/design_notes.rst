@@ -786,3 +786,48 @@ Range switches bending the unit's current
    of the deck showed that the NMOS's width decides it (2u falls back, 1u and 0.5u converge). The
    switches are 1u, where the model's stack curves fit at ss_1v08_m20 in both ranges (scratch copies
    of the model bench) and the op-only deck converges at the three corners.
+
+Hand-over of a tone
+-------------------
+
+When the switch across Cf opens, Cin keeps what its plate carries, and a level of Cin/Cf times that
+value drains from ``out`` through the stack over milliseconds, so each cycle's peak-to-peak after
+200 us carries its slope. For the last part of fast settle Cin's plate reaches ``bufout`` through an
+8 Mohm rhigh alone, from 16 cycles into the phase until one cycle after ``settle`` falls, on the
+sequencer's ``average``. Cin then stores the buffer's level averaged over about 85 us rather than
+its value at the hand-over, and ``sum`` stays at ``ref`` throughout. The datasheet's Wake section
+gives the tone's figure at each settle count.
+
+Length of the average
+   The average lasts from the 16th cycle to one cycle after the hand-over, 49 us at the shortest
+   count, 64. A longer element averages a 10 kHz tone better at the longer counts, and a shorter one
+   starts from less of the plate's level at count 64, where the average is shorter than its time
+   constant. 8 Mohm (about 85 us) is the balance: with 5 Mohm (about 53 us) the 26 dB range read
+   1.10% at count 100 against 0.62%, and 0.79% at count 64 against 0.86% (``signoff sim wake`` of
+   scratch copies at ff_1v32_85).
+
+Follower loop with the plate averaging
+   With the plate behind the rhigh, ``sum`` no longer loads the OTA in fast settle, and the follower
+   loop kept only 27 degrees of margin at ff_1v32_85 in the 26 dB range (loop bench of a scratch
+   copy). 10 pF switched onto ``out``
+   for the whole fast-settle phase restores it to 56.2 degrees at ff_1v32_85 and 55.5 at
+   ss_1v08_m20 (``signoff sim loop``), and the loop bench judges the averaging case in both ranges.
+
+Slow nodes while the plate averages
+   Cin stores the lag of anything that still moves on ``sum`` or ``bufout`` during the average. At
+   ss_1v08_m20 ``ref`` still rose through its 0.2u bypass, and the follower's current through the
+   0.15u ``pbias`` bypass, and the stored lag put ``out`` against the rail, then 32.5 and 59.5 mV of
+   drift to 0.5 s in the two ranges. Both bypasses are now 2u, and the drift there reads 9.1 and
+   10.4 mV (``signoff sim drift`` at ss_1v08_m20).
+
+Steady channel at the audio operating point
+   The wake deck's steady channel first started from its audio operating point, beside three
+   powered-down channels, and at ss_1v08_m20 ngspice found that point with its bias dead in some
+   runs. The steady channel now wakes silent by control edges at the start of the run, and its tone
+   starts from zero 20 us after its own fast settle ends.
+
+Floating qgate in power-down
+   In power-down the ``pbias`` filter's replica and its feed are both off, and ``qgate`` floated.
+   With three or more channels in one deck ngspice then found the operating point at ss_1v08_m20 only
+   by its transient fallback. ``qgate`` is now held to ``praw`` in power-down by a 0.15u PMOS, and an
+   op-only copy of the wake deck converges by gmin stepping at the three corners.

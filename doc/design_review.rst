@@ -49,15 +49,16 @@ fixed in the plan, or is kept open with its reason. No limit of the specificatio
      - medium
      - The sequencer clamps the count to 64 to 176 cycles.
      - Sequencer testbench cases 0, 1, 63, 64, 176, 177 and 255, and ``enable`` falling at cycles 1
-       and 50 of the settle phase (row logic_bench). ``make wake-counts`` at ss_1v08_m20 runs the
-       ``wake`` bench at counts 64 and 176: settle 4.10 and 4.17 mV, tone 0.10 and 0.19%.
+       and 50 of the settle phase (row logic_bench). Rows wake_settle_longest and wake_tone_longest
+       at count 176 in both ranges, and ``make wake-counts`` at 64, 80, 130 and 150 (datasheet,
+       Wake).
    * - R5
      - A signal present at hand-over is stored on Cin. A 20 mV peak input at its peak gives a 200 mV
        step at ``out`` that decays with the feedback element, and clips at ss_1v08_m20.
      - medium
-     - None within these blocks. The datasheet will state the limit, and a second release phase is
-       left for later work.
-     - ``make handover CORNER=ss_1v08_m20``, a 20 mV tone at its peak at hand-over (see L8).
+     - Cin's plate averages ``bufout`` late in fast settle (W4). A loud 1 kHz tone, below that
+       average's corner, keeps most of its step, which the datasheet states (L8).
+     - ``make handover CORNER=...`` (L8).
    * - R6
      - The slew budget was taken at typical. At ss_1v08_m20 the tail node falls to about 96 mV at full
        switching and any loss of A takes slew below 1.5 V/us.
@@ -181,9 +182,10 @@ each corner on the committed sources unless another run is named.
    * - L8
      - A 20 mV tone at its peak at hand-over is stored on Cin (the R5 case).
      - medium
-     - None within these blocks, as R5. The case is run and listed.
-     - ``make handover CORNER=...``: step at ``out`` of 195, 191 and 204 mV, THD after release 1.25,
-       2.87 and 2.55% at tt_1v20_27, ss_1v08_m20 and ff_1v32_85.
+     - None for a tone below the average's corner: the averaging of W4 takes only 6 to 12% off a
+       1 kHz tone's step. The case is run and listed.
+     - ``make handover CORNER=...``: step at ``out`` of 178.7, 168.3 and 191.1 mV, THD after release
+       1.28, 1.02 and 2.16% at tt_1v20_27, ss_1v08_m20 and ff_1v32_85.
 
 Review of the buffer's bias change
 ----------------------------------
@@ -751,3 +753,25 @@ and 0.851% at ff_1v32_m20. Every bench with a 26 dB row voids a run whose ``out`
 ``ref`` in that range. ``gain_high`` toggled during fast settle and in audio at transistor level was
 not finished: the scratch run with the clock running for 2.4 ms was stopped after 29 minutes. The
 sequencer's own bench covers those changes on the RTL, with the range compared every half cycle.
+
+Review of the wake tone
+-----------------------
+
+The wake bench was run with the tone rising and falling from ``enable``, at count 176 as well as
+100, against a channel held in audio. One fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - W4
+     - With ``settle`` falling near the tone's trough, Cin stored the tone's value: 2.48% at count
+       176, 26 dB, ff_1v32_85.
+     - high
+     - Cin's plate averages ``bufout`` through 8 Mohm late in fast settle.
+     - Rows wake_tone*, both ranges; ``make wake-counts``.

@@ -51,6 +51,25 @@ class Values(unittest.TestCase):
         with self.assertRaises(ValueError):
             datasheet.range_rows(specs[:1], figures, ["tt_1v20_27"], pairs)
 
+    def test_worst_tone_at_each_settle_count(self):
+        figures = datasheet.read_values(CASES / "values_wake.csv")
+        folder = CASES / "wake_counts"
+        rows = datasheet.wake_count_rows(figures, [folder], ["tt_1v20_27", "ff_1v32_85"],
+                                         datasheet.WAKE_COUNT_ROWS, 100.0)
+        self.assertEqual([row[:3] for row in rows],
+                         [["64", "0.45 at ff_1v32_85", "0.85 at ff_1v32_85"],
+                          ["80", "0.25 at ff_1v32_85", "0.49 at ff_1v32_85"],
+                          ["100", "0.3 at ff_1v32_85", "0.62 at ff_1v32_85"],
+                          ["176", "0.18 at ff_1v32_85", "0.38 at ff_1v32_85"]])
+        self.assertEqual(rows[2][3:], ["tt_1v20_27, ff_1v32_85", "the run above"])
+        self.assertEqual(rows[0][3], "ff_1v32_85")
+
+    def test_wake_counts_without_a_folder_or_a_range_fail(self):
+        figures = datasheet.read_values(CASES / "values_wake.csv")
+        for folders in ([], [CASES / "wake_counts_one_range"], [CASES / "band"]):
+            with self.assertRaises(ValueError):
+                datasheet.wake_count_rows(figures, folders, ["tt_1v20_27"], datasheet.WAKE_COUNT_ROWS, 100.0)
+
     def test_least_typical_greatest_with_the_least_at_slow(self):
         summary = datasheet.summarise(self.figures, "gain", "tt_1v20_27")
         self.assertEqual((summary["least"], summary["typical"], summary["greatest"]), (19.9, 20.18, 20.3))

@@ -6,8 +6,9 @@ time from `enable` to a settled 20 dB gain, at most 200 us. It carries a 3 V mic
 (A low-power self-biased rail-to-rail preamplifier as a readout circuit for a capacitor-type
 microphone, sections 3.1 to 3.3) to this process, with sg13_lv devices only. Its own technique is an
 OTA with adaptive biasing: a current subtractor adds A times the difference of the branch currents
-to the tail while a differential input is present. A second gain range of 26 dB, for quiet and distant
-speech, is chosen at each wake with the sequencer's `gain_high` input.
+to the tail while a differential input is present. At 85 C the injectors also conduct at balance, so
+the idle current at the hot corners is well above the typical figure. A second gain range of 26 dB,
+for quiet and distant speech, is chosen at each wake with the sequencer's `gain_high` input.
 
 ```
  microphone       buffer                        feedback network
@@ -26,9 +27,9 @@ speech, is chosen at each wake with the sequencer's `gain_high` input.
 | piewake_bias | spice/piewake_bias.spice | beta multiplier with start-up, power-down, the pseudo-resistor replica and the buffer's filtered `pbias` |
 | piewake_buffer | spice/piewake_buffer.spice | PMOS source follower, bulk on source, gate held by a pseudo-resistor and lifted to its rest at wake |
 | piewake_ota | spice/piewake_ota.spice, layout/piewake_ota.py | symmetrical OTA with an NMOS pair and the adaptive-bias subtractor, drawn |
-| piewake_feedback | spice/piewake_feedback.spice | Cin, Cf in two units with the range switches, pseudo-resistor stack with its gate bias, fast-settle switch, rppd divider and the filter that holds `ref` below the audio band |
+| piewake_feedback | spice/piewake_feedback.spice | Cin with its plate switch and averaging resistor, Cf in two units with the range switches, pseudo-resistor stack with its gate bias, fast-settle switch and load, rppd divider and the filter that holds `ref` below the audio band |
 | piewake_channel | spice/piewake_channel.spice | the four blocks joined, the top that benches include |
-| wake_sequencer | rtl/wake_sequencer.sv | synchroniser, settle counter and range register on the 1 MHz hub clock |
+| wake_sequencer | rtl/wake_sequencer.sv | synchroniser, settle counter, averaging window and range register on the 1 MHz hub clock |
 
 The OTA is drawn (`layout/piewake_ota.py`, described in `doc/layout.rst`), and every channel bench
 simulates its C-only extraction. The other three blocks are simulated from their schematics with
@@ -118,9 +119,11 @@ the higher noise gain brings the low-pass down.
 Each pseudo-resistor carries a gate current, and a node of capacitance C carrying Ig has its corner
 times its DC drop near Ig / (2 pi C). The drop becomes output drift after each wake, so the corner at
 `in` on the fast process cannot come much lower (the datasheet gives the bound at each corner).
-The 20 mV tone at its peak when `settle` falls (`make handover CORNER=...`) leaves a step at `out`
-after release, because Cin stores the signal at hand-over. That limit is listed in the design
-review.
+Cin stores the buffer's level averaged over the last 85 us or so of fast settle, from the point where
+the sequencer's `average` rises until one cycle after `settle` falls. A 10 kHz tone then leaves
+only a small level at `out`, while a loud 1 kHz tone keeps most of its value: the 20 mV tone at its
+peak when `settle` falls (`make handover CORNER=...`) leaves a step at `out` after release. That
+limit is listed in the design review.
 
 ## Running
 
@@ -149,7 +152,7 @@ missed row not on that list points to a fault.
 | `make corners` | every channel bench at ss_1v08_m20 and ff_1v32_85, output under `build/corners/` |
 | `make mc` | the mismatch rows with 300 samples, output in `build/mc/mc.txt` |
 | `make wake CORNER=ss_1v08_m20` | the enable-to-audio transient at one corner, in both ranges |
-| `make wake-counts` | the wake at both ends of the settle count's range (64 and 176 cycles) |
+| `make wake-counts` | the wake at the settle counts that CI leaves out (64, 80, 130 and 150 cycles), in both ranges |
 | `make handover CORNER=ss_1v08_m20` | a 20 mV tone at its peak when `settle` falls, a listed case |
 | `make overload CORNER=ss_1v08_m20` | a 100 mV tone for 5 ms, then silence: how far `ref` moves and how long `out` takes to return, a listed case |
 | `make rewake CORNER=ss_1v08_m20` | a silent wake after 500 us and after 200 ms of power-down, against a cold start, a listed case |
@@ -157,7 +160,7 @@ missed row not on that list points to a fault.
 | `make characterise` | the table of lone-device gate current and noise |
 | `make model` | the model at the three corners in both ranges, with its records (THD against level, noise contributors, wake time against the settle count, offset samples, and the 26 dB range's gain, THD, noise and supply rejection) in `build/model/` and `doc/model_records.md` |
 | `make flow` | the sequencer through the stock OpenROAD flow (`flow/`), with its cell count and run time |
-| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` and the model |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run`, the `make wake-counts` runs and the model |
 
 `crossings/passives.toml` adds corners of slow transistors with bcs passives and fast transistors
 with wcs passives, for `signoff sim` outside CI.
