@@ -374,8 +374,8 @@ def range_rows(specs, figures, corners, pairs=RANGE_ROWS):
 
 def wake_count_rows(figures, folders, ran, pairs, default_count):
     """The worst tone error of both tones at each settle count, in both ranges, as rows of text: the run's
-    wake tone rows at the counts they name, then each `make wake-counts` folder. A folder that lacks a
-    range at one of its counts fails, and so does no folder at all."""
+    wake tone rows at the counts they name, and the `make wake-counts` folders at theirs, over all the
+    folders' corners. A folder that lacks a range at one of its counts fails, and so does no folder."""
     if not folders:
         raise ValueError("the Wake section needs a make wake-counts run: give its folder with --wake-counts")
 
@@ -395,26 +395,29 @@ def wake_count_rows(figures, folders, ran, pairs, default_count):
             cells.append(worst([(figure.value, figure.corner) for figure in mine]))
         if len(counts) != 1:
             raise ValueError(f"the rows {low} and {high} run at settle counts {sorted(counts)}, not at one")
-        rows.append([f"{counts.pop():g}"] + cells + [", ".join(ran), "the run above"])
+        rows.append([f"{counts.pop():g}"] + cells + [", ".join(ran), "the run on the first line"])
+    found = {}
     for folder in folders:
-        found = {}
-        for figure in read_values(Path(folder) / "spec" / "values.csv"):
-            if figure.row == "wake_tone" and figure.sample is None and figure.statistic is None:
-                key = (figure.at.get("settle_count"), figure.at.get("gain_high"))
-                found.setdefault(key, []).append((figure.value, figure.corner))
-        settle_counts = sorted({count for count, _ in found if count is not None})
-        if not settle_counts:
+        mine = [figure for figure in read_values(Path(folder) / "spec" / "values.csv")
+                if figure.row == "wake_tone" and figure.sample is None and figure.statistic is None
+                and "settle_count" in figure.at]
+        if not mine:
             raise ValueError(f"{folder} holds no wake_tone figure at a settle count")
-        for count in settle_counts:
-            cells = []
+        keys = {(figure.at["settle_count"], figure.at.get("gain_high")) for figure in mine}
+        for count in {count for count, _ in keys}:
             for gain_high in (0.0, 1.0):
-                if (count, gain_high) not in found:
+                if (count, gain_high) not in keys:
                     raise ValueError(f"{folder} has no wake_tone figure at settle_count={count:g} "
                                      f"gain_high={gain_high:g}")
-                cells.append(worst(found[(count, gain_high)]))
-            corners = sorted({corner for pairs in found.values() for _, corner in pairs})
-            rows.append([f"{count:g}"] + cells + [", ".join(corners), f"`make wake-counts`, {relative(folder)}"])
-    return sorted(rows, key=lambda row: (float(row[0]), row[4]))
+        for figure in mine:
+            found.setdefault((figure.at["settle_count"], figure.at["gain_high"]), []).append(
+                (figure.value, figure.corner))
+    for count in sorted({count for count, _ in found}):
+        corners = {corner for gain_high in (0.0, 1.0) for _, corner in found[(count, gain_high)]}
+        corners = [corner for corner in ran if corner in corners] + sorted(corners - set(ran))
+        rows.append([f"{count:g}", worst(found[(count, 0.0)]), worst(found[(count, 1.0)]), ", ".join(corners),
+                     "`make wake-counts`"])
+    return sorted(rows, key=lambda row: float(row[0]))
 
 
 def noise_by_range(run, corners):
@@ -872,6 +875,7 @@ def main(argv=None):
         "model_figures": model_figures, "params": params, "transistors": transistors, "offsets": offsets,
         "noise_ranked": noise_ranked, "band": blocks_at_typical[0], "band_edges": band_edges(run, ran),
         "ranges": range_rows(specs, figures, ran), "noise_ranges": noise_by_range(run, ran),
+        "count_runs": [relative(folder) for folder in arguments.wake_counts],
         "counts": wake_count_rows(figures, arguments.wake_counts, ran, WAKE_COUNT_ROWS,
                                   float(deck_parameter(ROOT / "benches" / "wake.sp", "settle_count"))),
         "sources": lambda spec: row_source(spec, config["bench"], transistors),
@@ -922,7 +926,7 @@ def document(context, table):
     if missing:
         raise ValueError(f"no description for the ports {', '.join(missing)}")
 
-    other_counts = sorted({float(row[0]) for row in context["counts"] if row[4] != "the run above"})
+    other_counts = sorted({float(row[0]) for row in context["counts"] if row[4] != "the run on the first line"})
     other_counts = [f"{count:g}" for count in other_counts]
     # the count of the largest figure in either range
     least = max(context["counts"], key=lambda row: max(float(cell.split()[0]) for cell in row[1:3]))
@@ -1000,7 +1004,8 @@ def document(context, table):
         f"edge, and on that edge it takes `gain_high` as the range, which stays until the next wake. "
         f"`settle` closes a transmission gate across Cf, so the OTA follows `ref` while Cin charges to the "
         f"buffer's level. Sixteen cycles later `average` rises, and Cin's plate then reaches `bufout` through "
-        f"8 Mohm alone, so Cin ends the phase holding the buffer's level averaged over about 85 us rather than "
+        f"8 Mohm alone, so Cin ends the phase holding the buffer's level averaged with a time constant of about "
+        f"85 us rather than "
         f"its value at the hand-over. After `settle_count` cycles `settle` falls and `ready` rises, and a cycle "
         f"later `average` falls and joins the plate to `bufout` again. The count is clamped to {count_low} to "
         f"{count_high} cycles, so a count of 0 gives {count_low}. The figures here use {default_count}. The lower "
@@ -1019,7 +1024,8 @@ def document(context, table):
         f"tone's trough and peak, where the instantaneous value was. The rows run those two counts at the "
         f"corners of the run, and over both tones the worst is {tone_low.value:.3g}% in the 20 dB range "
         f"({place(tone_low)}) and {tone_high.value:.3g}% in the 26 dB range ({place(tone_high)}). "
-        f"`make wake-counts` runs counts {sentence_list(other_counts)}. {least_margin} The worst of both tones "
+        f"`make wake-counts` runs counts {sentence_list(other_counts)} ({', '.join(context['count_runs'])}). "
+        f"{least_margin} The worst of both tones "
         f"at each count that was run:",
         "",
     ]
@@ -1125,7 +1131,17 @@ def document(context, table):
         "",
     ]
     lines += CHANGES
+    # the model's largest distance from the transistors at the corners of the run
+    gain_distance = max(figure.value for figure in figures if figure.row in ("model_gain", "model_gain_high")
+                        and figure.sample is None and figure.statistic is None)
+    psr_distance = max(abs(value - at("supply_rejection", corner))
+                       for corner, value in context["model_figures"]["supply_rejection"].items())
     lines += [
+        f"The model predicts the gain within {gain_distance:.2g} dB in both ranges and the supply rejection at "
+        f"1 kHz within {psr_distance:.2g} dB at the corners of the run. Its distortion stands beside the "
+        "transistors' in the results table. Its curves for the feedback stack and the gate node hold at the "
+        "20 mV swing that they were taken at, so it is closest where the stack's distortion dominates, at the "
+        "slow and fast corners (Design notes, Model).",
         "",
         "The rows below stand open in the project's list of pending items. Their figures are from the run on "
         "the first line. The noise row is expected to stay out of reach, because the follower and the element "
@@ -1213,7 +1229,8 @@ CHANGES = [
     "",
     "## Limits",
     "",
-    "Cin stores the buffer's level averaged over the last 85 us or so of fast settle. A 10 kHz tone then "
+    "Cin stores the buffer's level averaged, with a time constant of about 85 us, over the last part of fast "
+    "settle. A 10 kHz tone then "
     "leaves a small level at `out`, which the wake tone rows measure at settle counts 100 and 176 and "
     "`make wake-counts` at 64, 80, 130 and 150 (section Wake). A "
     "loud signal well below the average's corner keeps most of its value: a 1 kHz tone of 20 mV peak at "
@@ -1226,10 +1243,6 @@ CHANGES = [
     "tone five times the loudest input moves `ref` by under 1 mV, and `out` needs tens of ms to return to its "
     "rest (`make overload`, Design notes, Supply rejection).",
     "",
-    "The model predicts the gain within a hundredth of a dB and the supply rejection within a tenth of one. "
-    "Its distortion stands beside the transistors' in the results table. Its curves for the feedback stack and "
-    "the gate node hold at the 20 mV swing that they were taken at, so it is closest where the stack's "
-    "distortion dominates, at the slow and fast corners (Design notes, Model).",
 ]
 
 

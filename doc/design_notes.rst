@@ -794,9 +794,9 @@ When the switch across Cf opens, Cin keeps what its plate carries, and a level o
 value drains from ``out`` through the stack over milliseconds, so each cycle's peak-to-peak after
 200 us carries its slope. For the last part of fast settle Cin's plate reaches ``bufout`` through an
 8 Mohm rhigh alone, from 16 cycles into the phase until one cycle after ``settle`` falls, on the
-sequencer's ``average``. Cin then stores the buffer's level averaged over about 85 us rather than
-its value at the hand-over, and ``sum`` stays at ``ref`` throughout. The datasheet's Wake section
-gives the tone's figure at each settle count.
+sequencer's ``average``. Cin then stores the buffer's level averaged with a time constant of about
+85 us rather than its value at the hand-over, and ``sum`` stays at ``ref`` throughout. The
+datasheet's Wake section gives the tone's figure at each settle count.
 
 Length of the average
    The average lasts from the 16th cycle to one cycle after the hand-over, 49 us at the shortest

@@ -19,9 +19,9 @@ xcf_range sum cfplate cap_cmim w=18.53u l=18.53u
 * Cin stores what its plate carries when the switch across Cf opens, and a tone stored at its peak
 * puts about ten times its value on out, which then decays with the stack. From 16 cycles into
 * fast settle until one cycle after it, the plate reaches bufout through 8 Mohm alone, so with sum
-* held at ref Cin stores bufout averaged over about 85 us. The plate switch closes one cycle after
-* settle falls, once Cf's switch is open, so its step reaches out as signal and not as a stored
-* level. rhigh, because a MOS element there would rectify the tone.
+* held at ref Cin stores bufout averaged with a time constant of about 85 us. The plate switch
+* closes one cycle after settle falls, once Cf's switch is open, so its step reaches out as signal
+* and not as a stored level. rhigh, because a MOS element there would rectify the tone.
 xaverage_p average_n average vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaverage_n average_n average vss vss sg13_lv_nmos w=0.5u l=0.13u
 xplate_n bufout average_n cinplate vss sg13_lv_nmos w=4u l=0.13u

@@ -61,7 +61,7 @@ class Values(unittest.TestCase):
                           ["80", "0.25 at ff_1v32_85", "0.49 at ff_1v32_85"],
                           ["100", "0.3 at ff_1v32_85", "0.62 at ff_1v32_85"],
                           ["176", "0.18 at ff_1v32_85", "0.38 at ff_1v32_85"]])
-        self.assertEqual(rows[2][3:], ["tt_1v20_27, ff_1v32_85", "the run above"])
+        self.assertEqual(rows[2][3:], ["tt_1v20_27, ff_1v32_85", "the run on the first line"])
         self.assertEqual(rows[0][3], "ff_1v32_85")
 
     def test_wake_counts_without_a_folder_or_a_range_fail(self):

@@ -48,70 +48,84 @@ runs it in each range that its rows ask for.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 1207cd0, which runs `signoff run`
+The figures below come from `.ci/run` on a fresh clone of commit a5e3d28, which runs `signoff run`
 on `signoff/piewake.toml`, whole, at the three corners, with the OTA extracted. Later commits changed
-only documents, generated files and the model's make target. The OTA's own configuration,
+only documents, generated files and a comment. The OTA's own configuration,
 `signoff/piewake_ota.toml`, judges its DRC, LVS and slew on the extraction alone. The datasheet
-(`doc/datasheet.md`, written by `make datasheet` from that run) gives the same rows with their
-spread and plots, and both gain ranges side by side. Every open item, with its reason, is in
-`signoff/pending`.
+(`doc/datasheet.md`, written by `make datasheet` from that run and from `make wake-counts` at the
+three corners on the same circuit) gives the same rows with their spread and plots, both gain ranges
+side by side, and the tone's figure at every settle count that was run. Every open item, with its
+reason, is in `signoff/pending`.
 
 | row | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | unit | limit | status |
 |---|---|---|---|---|---|---|
 | quiescent supply current | 42.63 |  |  | uA | at most 120 (typical) | met |
-| power-down current | 0.102 | 0.00316 | 0.558 | uA | at most 2 | met |
-| output settling, 200 us to 1 ms after enable | 0.898 | 3.76 | 3.52 | mV | at most 20 | met |
-| 10 kHz tone error from 200 us | 0.136 | 0.118 | 0.13 | % | at most 1 | met |
-| gain at 1 kHz | 20.08 | 20.08 | 19.93 | dB | 19.5 to 20.5 | met |
-| THD, 20 mV peak at 1 kHz | 0.0354 | 0.156 | 0.495 | % | at most 1 | met |
-| input-referred noise, 20 Hz to 20 kHz (extracted OTA, an estimate) | 32.22 | 25.88 | 89.84 | uVrms | at most 15 | unmet, out of reach |
-| OTA slew into 10 pF, slower edge | 2.92 | 1.66 | 4.28 | V/us | at least 1.5 | met |
-| gain after a wake through the sequencer | 20.1 | 20.06 | 19.93 | dB | 19.5 to 20.5 | met |
-| phase margin, worst of audio and fast settle in both ranges | 64.38 | 52.72 | 52.12 | deg | at least 45 | met |
-| subtractor gain A | 0.849 | 0.83 | 0.815 |  | at most 0.9 | met |
-| bias start-up, worst of four cases | 0.201 | 0.288 | 0.145 | us | at most 50 | met |
-| supply rejection at 1 kHz, referred to the open-circuit voltage (own row) | 56.16 | 51.94 | 68.17 | dB | at least 40 | met |
-| lowest supply rejection from 100 Hz to 20 kHz (own row) | 55.84 | 48.41 | 49.92 | dB | at least 40 | met |
-| output drift to 0.5 s (own row) | 6.97 | 7.11 | 3.43 | mV | at most 20 | met |
-| 26 dB range: gain at 1 kHz (own row) | 26.09 | 26.07 | 25.9 | dB | 25.5 to 26.5 | met |
-| 26 dB range: gain after a wake through the sequencer (own row) | 26.1 | 26.02 | 25.91 | dB | 25.5 to 26.5 | met |
-| 26 dB range: THD, 10 mV peak at 1 kHz (own row) | 0.174 | 0.309 | 0.785 | % | at most 1 | met |
-| 26 dB range: output settling from 200 us (own row) | 1.94 | 7.39 | 5.73 | mV | at most 20 | met |
-| 26 dB range: 5 mV, 10 kHz tone error from 200 us (own row) | 0.31 | 0.271 | 0.476 | % | at most 1 | met |
-| 26 dB range: output drift to 0.5 s (own row) | 10.67 | 7.22 | 6.49 | mV | at most 20 | met |
-| 26 dB range: supply rejection at 1 kHz (own row) | 56.15 | 51.94 | 68.16 | dB | at least 40 | met |
-| 26 dB range: lowest supply rejection, 100 Hz to 20 kHz (own row) | 55.84 | 48.4 | 49.93 | dB | at least 40 | met |
-| model's gain at 1 kHz (model, own row) | 20.08 | 20.09 | 19.93 | dB | 19.5 to 20.5 | met |
-| model against transistors, gain at 1 kHz | 0.00664 | 0.0133 | 0.00259 | dB | at most 0.3 | met |
-| 26 dB range: model's gain at 1 kHz (model, own row) | 26.1 | 26.1 | 25.9 | dB | 25.5 to 26.5 | met |
-| 26 dB range: model against transistors (own row) | 0.0113 | 0.0239 | 0.00339 | dB | at most 0.3 | met |
-| THD, 20 mV peak, model (stretch) | 0.0669 | 0.17 | 0.42 | % | at most 0.1 | unmet at ss, ff |
-| gain at 20 Hz relative to 1 kHz (stretch) | -3.34 | -0.776 | -24.17 | dB | at least -3 | unmet at tt, ff |
-| low-pass corner, 3 dB below the gain at 1 kHz (stretch) | 193.1 | 130 | 352.3 | kHz | at most 60 | unmet at tt, ss, ff |
+| power-down current | 0.1021 | 0.003172 | 0.5604 | uA | at most 2 | met |
+| output settling, 200 us to 1 ms after enable, settle count 100 | 0.8913 | 3.652 | 3.7 | mV | at most 20 | met |
+| 10 kHz tone error from 200 us, settle count 100, worst of a tone starting at a zero crossing at enable, rising or falling, against its steady peak-to-peak at the audio operating point | 0.1585 | 0.103 | 0.2946 | % | at most 1 | met |
+| gain at 1 kHz | 20.08 | 20.08 | 19.92 | dB | 19.5 to 20.5 | met |
+| THD, 20 mV peak at 1 kHz | 0.03477 | 0.1541 | 0.5659 | % | at most 1 | met |
+| input-referred noise, 20 Hz to 20 kHz (extracted OTA, an estimate) | 32.24 | 25.9 | 92.5 | uVrms | at most 15 | unmet, out of reach |
+| OTA slew into 10 pF, slower edge | 2.86 | 1.642 | 4.204 | V/us | at least 1.5 | met |
+| THD, 20 mV peak, model (stretch) | 0.06638 | 0.1694 | 0.497 | % | at most 0.1 | unmet at ss, ff |
+| output offset from the divider level, mean less and plus 3 sigma of 30 mismatch samples (stretch) | 1.17 to 4.53 |  |  | mV | -30 to 30 | met |
+| gain after a wake through the sequencer, typical | 20.09 |  |  | dB | 19.5 to 20.5 | met |
+| gain after a wake through the sequencer | 20.09 | 20.06 | 19.93 | dB | 19.5 to 20.5 | met |
+| phase margin, worst of audio and both parts of fast settle in both ranges | 61.92 | 55.47 | 56.23 | deg | at least 45 | met |
+| subtractor gain A = 1 - I_idle / I_full of the tail current at full differential input; the loop latches at A = 1 | 0.8494 | 0.8302 | 0.8145 |  | at most 0.9 | met |
+| bias start-up, worst of four cases | 0.2009 | 0.2878 | 0.1463 | us | at most 50 | met |
+| model against transistors, gain at 1 kHz | 0.006634 | 0.01321 | 0.001545 | dB | at most 0.3 | met |
 | sequencer bench mismatches | 0 |  |  |  | at most 0 | met |
 | unknown outputs after reset | 0 |  |  |  | at most 0 | met |
 | sequencer routing violations (stock OpenROAD flow) | 0 |  |  |  | at most 0 | met |
 | sequencer setup slack, slow and fast with 5% derate | 798.2 |  |  | ns | at least 0 | met |
-| sequencer hold slack, slow and fast with 5% derate | 0.134 |  |  | ns | at least 0 | met |
+| sequencer hold slack, slow and fast with 5% derate | 0.107 |  |  | ns | at least 0 | met |
+| output drift to 0.5 s (own row) | 6.849 | 9.075 | 3.53 | mV | at most 20 | met |
+| supply rejection at 1 kHz, referred to the open-circuit voltage (own row) | 56.15 | 51.93 | 69.05 | dB | at least 40 | met |
+| lowest supply rejection from 100 Hz to 20 kHz (own row) | 55.81 | 48.44 | 48.3 | dB | at least 40 | met |
+| model's gain at 1 kHz (model, own row) | 20.08 | 20.09 | 19.92 | dB | 19.5 to 20.5 | met |
+| 26 dB range: model against transistors (own row) | 0.01149 | 0.02391 | 0.0004221 | dB | at most 0.3 | met |
+| 26 dB range: model's gain at 1 kHz (model, own row) | 26.1 | 26.1 | 25.86 | dB | 25.5 to 26.5 | met |
+| subtractor gain A in each of 30 mismatch samples at every corner (own row) | 0.804 to 0.87 |  |  |  | at most 0.9 | met |
+| gain at 20 Hz relative to 1 kHz (own row, stretch) | -3.381 | -0.7872 | -25.96 | dB | at least -3 | unmet at tt, ff |
+| low-pass corner, 3 dB below the gain at 1 kHz (own row, stretch) | 191.6 | 126.3 | 350 | kHz | at most 60 | unmet at tt, ss, ff |
+| 26 dB range: gain at 1 kHz (own row) | 26.09 | 26.07 | 25.86 | dB | 25.5 to 26.5 | met |
+| 26 dB range: THD, 10 mV peak at 1 kHz (own row) | 0.1749 | 0.3064 | 0.9649 | % | at most 1 | met |
+| 26 dB range: output settling from 200 us, settle count 100 (own row) | 1.884 | 7.24 | 4.708 | mV | at most 20 | met |
+| 26 dB range: 5 mV, 10 kHz tone error from 200 us, settle count 100, conditions of the tone row (own row) | 0.3194 | 0.1977 | 0.6201 | % | at most 1 | met |
+| 10 kHz tone error from 200 us, settle count 176, conditions of the tone row (own row) | 0.1586 | 0.1167 | 0.1834 | % | at most 1 | met |
+| 26 dB range: 5 mV tone error, settle count 176, conditions of the tone row (own row) | 0.317 | 0.2267 | 0.3797 | % | at most 1 | met |
+| output settling from 200 us, settle count 176 (own row) | 0.8703 | 3.699 | 3.796 | mV | at most 20 | met |
+| 26 dB range: output settling from 200 us, settle count 176 (own row) | 1.789 | 7.34 | 4.966 | mV | at most 20 | met |
+| 26 dB range: output drift to 0.5 s (own row) | 10.5 | 10.45 | 6.115 | mV | at most 20 | met |
+| 26 dB range: gain after a wake through the sequencer (own row) | 26.09 | 26.03 | 25.9 | dB | 25.5 to 26.5 | met |
+| 26 dB range: supply rejection at 1 kHz (own row) | 56.15 | 51.93 | 69.02 | dB | at least 40 | met |
+| 26 dB range: lowest supply rejection, 100 Hz to 20 kHz (own row) | 55.8 | 48.43 | 48.29 | dB | at least 40 | met |
 
 Figures come from the transistors (the OTA extracted, the other blocks as schematics) except the
 rows marked model, which come from `model/piewake_model.py` fitted to block simulations at the same
-corner. A blank cell is a row stated at typical alone, or a flow figure that covers its own slow
-and fast corners. The model's supply rejection at 1 kHz (56.3, 52.1 and 67.7 dB, model bench in the
-same run) follows the transistors' within 0.5 dB.
+corner. A blank cell is a row stated at typical alone, a flow figure that covers its own slow and
+fast corners, or a row over mismatch samples, whose range stands in the first column. The tone rows'
+counts 100 and 176 are those that CI runs. The datasheet's Wake section gives the other counts from
+`make wake-counts` at the three corners, where count 64 leaves the least margin (0.854% in the 26 dB
+range at ff_1v32_85). The noise row read 32.2, 25.9 and 89.8 uVrms at commit 1207cd0, before Cin's
+plate averaging, and 32.2, 25.9 and 92.5 uVrms in this run. The model's supply rejection at 1 kHz
+(56.3, 52.1 and 69.6 dB, model bench in the same run) follows the transistors' within 0.6 dB. THD in
+the 26 dB range at ff_1v32_85 reads 0.965% against the 1% of its own row, up from 0.785% at commit
+1207cd0.
 
 The band bench of the same run puts the band edges, where the gain from the open-circuit voltage
 falls 3 dB below its value at 1 kHz, here:
 
 | edge | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | unit |
 |---|---|---|---|---|
-| high-pass, channel, 20 dB | 21.3 | 9.7 | 126 | Hz |
-| high-pass of the gate node `in` alone | 11.5 | 6.1 | 104 | Hz |
-| high-pass of the feedback stack alone, 20 dB | 16.2 | 6.6 | 56.8 | Hz |
-| low-pass, 20 dB | 193 | 130 | 352 | kHz |
-| high-pass, channel, 26 dB | 35.3 | 15.2 | 166 | Hz |
-| high-pass of the feedback stack alone, 26 dB | 31.9 | 13.0 | 112 | Hz |
-| low-pass, 26 dB | 112 | 73.7 | 222 | kHz |
+| high-pass, channel, 20 dB | 21.4 | 9.79 | 135 | Hz |
+| high-pass of the gate node `in` alone | 11.5 | 6.14 | 104 | Hz |
+| high-pass of the feedback stack alone, 20 dB | 16.4 | 6.68 | 70 | Hz |
+| low-pass, 20 dB | 192 | 126 | 350 | kHz |
+| high-pass, channel, 26 dB | 35.7 | 15.3 | 187 | Hz |
+| high-pass of the feedback stack alone, 26 dB | 32.3 | 13.1 | 138 | Hz |
+| low-pass, 26 dB | 112 | 72.6 | 223 | kHz |
 
 In the 26 dB range the stack works against one Cf unit, so its corner is about twice as high, and
 the higher noise gain brings the low-pass down.
@@ -119,7 +133,7 @@ the higher noise gain brings the low-pass down.
 Each pseudo-resistor carries a gate current, and a node of capacitance C carrying Ig has its corner
 times its DC drop near Ig / (2 pi C). The drop becomes output drift after each wake, so the corner at
 `in` on the fast process cannot come much lower (the datasheet gives the bound at each corner).
-Cin stores the buffer's level averaged over the last 85 us or so of fast settle, from the point where
+Cin stores the buffer's level averaged, with a time constant of about 85 us, from the point where
 the sequencer's `average` rises until one cycle after `settle` falls. A 10 kHz tone then leaves
 only a small level at `out`, while a loud 1 kHz tone keeps most of its value: the 20 mV tone at its
 peak when `settle` falls (`make handover CORNER=...`) leaves a step at `out` after release. That
