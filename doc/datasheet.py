@@ -332,6 +332,10 @@ def band_edges(run, corners):
     return edges
 
 
+# The conditions of the wake tone rows
+TONE_CONDITIONS = ("worst of a tone starting at a zero crossing at `enable`, rising or falling, against its steady "
+                   "peak-to-peak at the audio operating point")
+
 # The wake tone rows of each settle count that the run holds, 20 dB then 26 dB
 WAKE_COUNT_ROWS = [("wake_tone", "wake_tone_high"), ("wake_tone_longest", "wake_tone_longest_high")]
 
@@ -341,9 +345,8 @@ RANGE_ROWS = [
     ("function", "function_high", "gain after a wake through the sequencer"),
     ("thd", "thd_high", "THD at 1 kHz, 20 mV peak (20 dB) and 10 mV peak (26 dB)"),
     ("wake_settle", "wake_settle_high", "output settling from 200 us after enable"),
-    ("wake_tone", "wake_tone_high", "10 kHz tone error from 200 us, 10 mV (20 dB) and 5 mV (26 dB), at settle count "
-     "100, worst of a tone starting at a zero crossing at enable, rising or falling, against its steady "
-     "peak-to-peak at the audio operating point"),
+    ("wake_tone", "wake_tone_high",
+     f"10 kHz tone error from 200 us, 10 mV (20 dB) and 5 mV (26 dB), at settle count 100, {TONE_CONDITIONS}"),
     ("wake_tone_longest", "wake_tone_longest_high", "the same at settle count 176"),
     ("wake_drift", "wake_drift_high", "output drift to 0.5 s"),
     ("supply_rejection", "supply_rejection_high", "supply rejection at 1 kHz"),
@@ -373,15 +376,12 @@ def range_rows(specs, figures, corners, pairs=RANGE_ROWS):
 
 
 def wake_count_rows(figures, folders, ran, pairs, default_count):
-    """The worst tone error of both tones at each settle count, in both ranges, as rows of text: the run's
-    wake tone rows at the counts they name, and the `make wake-counts` folders at theirs, over all the
-    folders' corners. A folder that lacks a range at one of its counts fails, and so does no folder."""
+    """The worst tone error of both tones at each settle count, in both ranges: the run's wake tone rows at
+    the counts they name, and the `make wake-counts` folders at theirs, over all the folders' corners. Each
+    row is (count, (value, corner) at 20 dB, (value, corner) at 26 dB, corners, whether the run made it).
+    A folder that lacks a range at one of its counts fails, and so does no folder."""
     if not folders:
         raise ValueError("the Wake section needs a make wake-counts run: give its folder with --wake-counts")
-
-    def worst(found):
-        best = max(found, key=lambda pair: pair[0])
-        return f"{best[0]:.3g} at {best[1]}"
 
     rows = []
     for low, high in pairs:
@@ -392,10 +392,10 @@ def wake_count_rows(figures, folders, ran, pairs, default_count):
             if not mine:
                 raise ValueError(f"values.csv has no figure of {name}")
             counts |= {figure.at.get("settle_count", default_count) for figure in mine}
-            cells.append(worst([(figure.value, figure.corner) for figure in mine]))
+            cells.append(max((figure.value, figure.corner) for figure in mine))
         if len(counts) != 1:
             raise ValueError(f"the rows {low} and {high} run at settle counts {sorted(counts)}, not at one")
-        rows.append([f"{counts.pop():g}"] + cells + [", ".join(ran), "the run on the first line"])
+        rows.append((counts.pop(), *cells, list(ran), True))
     found = {}
     for folder in folders:
         mine = [figure for figure in read_values(Path(folder) / "spec" / "values.csv")
@@ -415,9 +415,8 @@ def wake_count_rows(figures, folders, ran, pairs, default_count):
     for count in sorted({count for count, _ in found}):
         corners = {corner for gain_high in (0.0, 1.0) for _, corner in found[(count, gain_high)]}
         corners = [corner for corner in ran if corner in corners] + sorted(corners - set(ran))
-        rows.append([f"{count:g}", worst(found[(count, 0.0)]), worst(found[(count, 1.0)]), ", ".join(corners),
-                     "`make wake-counts`"])
-    return sorted(rows, key=lambda row: float(row[0]))
+        rows.append((count, max(found[(count, 0.0)]), max(found[(count, 1.0)]), corners, False))
+    return sorted(rows, key=lambda row: row[0])
 
 
 def noise_by_range(run, corners):
@@ -633,8 +632,7 @@ ROW_LABELS = {
     "adaptive_gain": "adaptive gain, A = 1 - I_idle / I_full of the tail current at full differential input; "
                      "the loop latches at A = 1",
     "adaptive_gain_mismatch": "adaptive gain mismatch, A as above",
-    "wake_tone": "wake tone at settle count 100, worst of a tone starting at a zero crossing at `enable`, "
-                 "rising or falling, against its steady peak-to-peak at the audio operating point",
+    "wake_tone": f"wake tone at settle count 100, {TONE_CONDITIONS}",
     "wake_tone_high": "wake tone high, at settle count 100 in the 26 dB range, conditions as wake tone",
     "wake_tone_longest": "wake tone longest, at settle count 176, conditions as wake tone",
     "wake_tone_longest_high": "wake tone longest high, at settle count 176 in the 26 dB range, conditions as wake "
@@ -926,12 +924,12 @@ def document(context, table):
     if missing:
         raise ValueError(f"no description for the ports {', '.join(missing)}")
 
-    other_counts = sorted({float(row[0]) for row in context["counts"] if row[4] != "the run on the first line"})
-    other_counts = [f"{count:g}" for count in other_counts]
+    counts = context["counts"]
+    other_counts = [f"{count:g}" for count in sorted({row[0] for row in counts if not row[4]})]
     # the count of the largest figure in either range
-    least = max(context["counts"], key=lambda row: max(float(cell.split()[0]) for cell in row[1:3]))
-    least_margin = f"Count {least[0]} leaves the least margin."
-    if float(least[0]) == count_low:
+    least = max(counts, key=lambda row: max(row[1][0], row[2][0]))[0]
+    least_margin = f"Count {least:g} leaves the least margin."
+    if least == count_low:
         least_margin += (f" The average then lasts {count_low - 16 + 1} cycles, less than its element's time "
                          "constant of about 85 us, so Cin keeps part of the buffer's level at the 16th cycle.")
     release = p["sync_us"] + default_count
@@ -1029,7 +1027,10 @@ def document(context, table):
         f"at each count that was run:",
         "",
     ]
-    lines += markdown_table(["settle count", "20 dB (%)", "26 dB (%)", "corners", "run"], context["counts"])
+    lines += markdown_table(["settle count", "20 dB (%)", "26 dB (%)", "corners", "run"],
+                            [[f"{count:g}", f"{low[0]:.3g} at {low[1]}", f"{high[0]:.3g} at {high[1]}",
+                              ", ".join(corners), "the run on the first line" if from_run else "`make wake-counts`"]
+                             for count, low, high, corners, from_run in counts])
     lines += [
         "",
         f"| wake at the default count ({typical}) | figure | from |",

@@ -57,12 +57,12 @@ class Values(unittest.TestCase):
         rows = datasheet.wake_count_rows(figures, [folder], ["tt_1v20_27", "ff_1v32_85"],
                                          datasheet.WAKE_COUNT_ROWS, 100.0)
         self.assertEqual([row[:3] for row in rows],
-                         [["64", "0.45 at ff_1v32_85", "0.85 at ff_1v32_85"],
-                          ["80", "0.25 at ff_1v32_85", "0.49 at ff_1v32_85"],
-                          ["100", "0.3 at ff_1v32_85", "0.62 at ff_1v32_85"],
-                          ["176", "0.18 at ff_1v32_85", "0.38 at ff_1v32_85"]])
-        self.assertEqual(rows[2][3:], ["tt_1v20_27, ff_1v32_85", "the run on the first line"])
-        self.assertEqual(rows[0][3], "ff_1v32_85")
+                         [(64.0, (0.45, "ff_1v32_85"), (0.85, "ff_1v32_85")),
+                          (80.0, (0.25, "ff_1v32_85"), (0.49, "ff_1v32_85")),
+                          (100.0, (0.3, "ff_1v32_85"), (0.62, "ff_1v32_85")),
+                          (176.0, (0.18, "ff_1v32_85"), (0.38, "ff_1v32_85"))])
+        self.assertEqual(rows[2][3:], (["tt_1v20_27", "ff_1v32_85"], True))
+        self.assertEqual(rows[0][3:], (["ff_1v32_85"], False))
 
     def test_wake_counts_without_a_folder_or_a_range_fail(self):
         figures = datasheet.read_values(CASES / "values_wake.csv")
