@@ -818,7 +818,7 @@ Slow nodes while the plate averages
    ss_1v08_m20 ``ref`` still rose through its 0.2u bypass, and the follower's current through the
    0.15u ``pbias`` bypass, and the stored lag put ``out`` against the rail, then 32.5 and 59.5 mV of
    drift to 0.5 s in the two ranges. Both bypasses are now 2u, and the drift there reads 9.1 and
-   10.4 mV (``signoff sim drift`` at ss_1v08_m20).
+   10.4 mV (``signoff sim drift`` at ss_1v08_m20, before and after the change).
 
 Steady channel at the audio operating point
    The wake deck's steady channel first started from its audio operating point, beside three

@@ -758,7 +758,8 @@ Review of the wake tone
 -----------------------
 
 The wake bench was run with the tone rising and falling from ``enable``, at count 176 as well as
-100, against a channel held in audio. One fault.
+100, against a channel held in audio. One fault. Its failing figure comes from ``signoff sim wake``
+of the netlists as they were before the fix, with that deck.
 
 .. list-table::
    :header-rows: 1
