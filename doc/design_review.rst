@@ -183,7 +183,8 @@ each corner on the committed sources unless another run is named.
      - A 20 mV tone at its peak at hand-over is stored on Cin (the R5 case).
      - medium
      - None for a tone below the average's corner: the averaging of W4 takes only 6 to 12% off a
-       1 kHz tone's step. The case is run and listed.
+       1 kHz tone's step, which read 195, 191 and 204 mV before it (``make handover`` of the channel
+       before W4). The case is run and listed.
      - ``make handover CORNER=...``: step at ``out`` of 178.7, 168.3 and 191.1 mV, THD after release
        1.28, 1.02 and 2.16% at tt_1v20_27, ss_1v08_m20 and ff_1v32_85.
 

@@ -49,13 +49,13 @@ runs it in each range that its rows ask for.
 ## Results
 
 The figures below come from `.ci/run` on a fresh clone of commit a5e3d28, which runs `signoff run`
-on `signoff/piewake.toml`, whole, at the three corners, with the OTA extracted. Later commits changed
-only documents, generated files and a comment. The OTA's own configuration,
-`signoff/piewake_ota.toml`, judges its DRC, LVS and slew on the extraction alone. The datasheet
-(`doc/datasheet.md`, written by `make datasheet` from that run and from `make wake-counts` at the
-three corners on the same circuit) gives the same rows with their spread and plots, both gain ranges
-side by side, and the tone's figure at every settle count that was run. Every open item, with its
-reason, is in `signoff/pending`.
+on `signoff/piewake.toml`, whole, at the three corners, with the OTA extracted. Later commits
+changed only documents, the datasheet's generator and its tests, generated files and a comment. The
+OTA's own configuration, `signoff/piewake_ota.toml`, judges its DRC, LVS and slew on the extraction
+alone. The datasheet (`doc/datasheet.md`, written by `make datasheet` from that run and from `make
+wake-counts` at the three corners on the same circuit) gives the same rows with their spread and
+plots, both gain ranges side by side, and the tone's figure at every settle count that was run.
+Every open item, with its reason, is in `signoff/pending`.
 
 | row | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | unit | limit | status |
 |---|---|---|---|---|---|---|
